@@ -1,0 +1,50 @@
+* Charge amplifier broken at the OTA's output for loop-gain injection.
+* The OTA drives OUTA; Vprobe joins it to OUT, where Cf, the reset switch, the test mux and
+* the next stage hang, so their loading stays in place.
+.include ../cells/column_array.spice
+.include ../cells/ota.spice
+.include ../cells/feedback_array.spice
+.include ../cells/reset_switch.spice
+.include ../cells/boost_timing.spice
+.include ../cells/test_mux.spice
+.include ../cells/bias.spice
+.include sampler.inc
+
+VDD vdd 0 {vdd}
+VREF vrefs 0 {vref}
+RREF vrefs vref 25
+VCM vcms 0 {vcm}
+RCM vcms vcm 25
+IB vdd nb 10u
+Xbias 0 nb bias
+
+* rows idle: weights written low, plates on VSS
+VLOW low 0 0
+RLOW low lo 200
+Xarray vdd 0 vref lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo col column_array
+
+* unboosted = 1 holds the boost open, to show what it buys in reset
+.if (unboosted == 1)
+Xota vdd 0 col vcm outa nb 0 vdd ota
+.else
+Xota vdd 0 col vcm outa nb bst bstb ota
+.endif
+Xcf col out 0 feedback_array
+Xrst vdd 0 rstin col out reset_switch
+Xboost vdd 0 rstin testin bst bstb boost_timing
+Xmux vdd 0 testin out pad test_mux
+CPAD pad 0 5p
+
+* next stage tracking
+VSMP smps 0 {vdd}
+RSMP smps smp 200
+Xnext vdd 0 out smp held sampler
+
+VRST rsts 0 {rst_level}
+RRST rsts rstin 200
+VTEST tests 0 {test_level}
+RTEST tests testin 200
+
+Vprobe out outa dc 0 ac 1
+Iprobe 0 out dc 0 ac 0

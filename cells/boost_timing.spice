@@ -1,0 +1,29 @@
+* Boost control: closed while TEST or RST is high, opened 2 to 5 ns after RST falls
+.subckt boost_timing VDD VSS RST TEST BST BSTB
+
+* RST inverted, then an RC of about 4.4 ns
+XMAN RB RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMAP RB RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* rhigh and a MIM cap: their corners move the delay far less than a starved inverter's would
+XR0 RB RC VSS rhigh w=0.5u l=20u
+XC0 RC VSS cap_cmim w=7u l=7u
+
+* RSTD falls when RC crosses the threshold
+XMBN RSTD RC VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBP RSTD RC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* BSTB = NOR(TEST, RST, RSTD); RST itself closes the boost at once
+XMN1 BSTB TEST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN2 BSTB RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN3 BSTB RSTD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP1 P1 TEST VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP2 P2 RST P1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP3 BSTB RSTD P2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* BST drives the boost gate's NMOS
+XMON BST BSTB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMOP BST BSTB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+XW0 BST VSS cparasitic c=5f
+XW1 BSTB VSS cparasitic c=5f
+.ends boost_timing

@@ -1,0 +1,40 @@
+* Two-stage Miller OTA with a switched compensation boost
+.subckt ota VDD VSS INN INP OUT NB BST BSTB
+
+* input pair, 30 uA each at 3 uA/sq
+* L = 1.5 um: the lv NMOS reaches only gm/gds of 19 near its knee, and longer L buys 0.5 dB
+XM1 MIR INN TAIL VSS sg13_lv_nmos w=15u l=1.5u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XM2 N1 INP TAIL VSS sg13_lv_nmos w=15u l=1.5u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+
+* mirror load at 0.15 uA/sq: low enough a Vsg to leave M1 50 mV of headroom at slow_hot,
+* and L = 0.5 um keeps its pole near 1e9 rad/s
+XM3 MIR MIR VDD VDD sg13_lv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+XM4 N1 MIR VDD VDD sg13_lv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+
+* tail, 6 units of the bias diode
+XM5 TAIL NB VSS VSS sg13_hv_nmos w=240u l=4u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
+
+* Second stage, 200 uA: the sink's current sets the falling slew of a 16-count step.
+* M6 runs at 0.1 uA/sq, under the mirror's density: its lower Vsg lifts N1 and with it M2's
+* Vds, and its lower vdsat keeps gm/gds near 75 with 0.23 V across it (OUT at 0.85 V, 1.08 V
+* supply). The price is about 1 mV of systematic input offset.
+XM6 OUT N1 VDD VDD sg13_lv_pmos w=1000u l=0.5u ng=100 as=193p ad=190p ps=1059u pd=1038u
+* sink, 20 units; L = 4 um for gm/gds near 50 with 0.25 V across it
+XM7 OUT NB VSS VSS sg13_hv_nmos w=800u l=4u ng=80 as=155p ad=152p ps=851u pd=830.4u
+
+* Miller capacitor, 0.65 pF, bottom plate on OUT
+XCC N1 OUT cap_cmim w=20.8u l=20.8u
+
+* Boost capacitor, 1.2 pF, switched on N1's side so that the open switch adds only its
+* junctions to N1
+XCB CBX OUT cap_cmim w=28.2u l=28.2u
+XMBN N1 BST CBX VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMBP N1 BSTB CBX VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+
+* wiring estimates
+XW1 N1 VSS cparasitic c=15f
+XW2 MIR VSS cparasitic c=10f
+XW3 TAIL VSS cparasitic c=10f
+XW4 OUT VSS cparasitic c=20f
+XW5 CBX VSS cparasitic c=5f
+.ends ota

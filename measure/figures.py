@@ -1,0 +1,134 @@
+import numpy as np
+
+from . import MeasureError
+from .waveform import crossings, midlevel, value_at, window, window_mean, window_span
+
+VCM = 0.85
+LSB = 0.0375
+BAND_LSB = 0.25
+ROWS = 16
+COUNTS = 17
+
+FINAL_WINDOW = 2e-9
+STILL_WINDOW = 10e-9
+MIN_HOLD = 100e-9
+REST_TOLERANCE = 1e-3
+
+
+def ideal_level(count, vcm=VCM, lsb=LSB):
+    return vcm - np.asarray(count) * lsb
+
+
+def endpoint_inl(levels):
+    """INL of each count against the line through the first and last levels, in steps of that line."""
+    levels = np.asarray(levels, dtype=float)
+    last = len(levels) - 1
+    step = (levels[last] - levels[0]) / last
+    if step == 0:
+        raise MeasureError("count 0 and count 16 levels are equal, the endpoint line has no step")
+    line = levels[0] + step * np.arange(len(levels))
+    return (levels - line) / step, step
+
+
+def edges(time, control, name, rising):
+    """Interpolated 50% crossings of one direction."""
+    instants, up = crossings(time, control, midlevel(control))
+    instants = instants[up == rising]
+    if instants.size == 0:
+        raise MeasureError(f"{name} never switches")
+    return instants
+
+
+def levels_table(levels):
+    return {f"level_{count:02d}": float(level) for count, level in enumerate(levels)}
+
+
+def column(vectors, pattern, vcm=VCM, lsb=LSB):
+    """Reads and counts as OUT stands at the instants the next stage's switch opens."""
+    time, out = vectors["time"], vectors["v(out)"]
+    opens = edges(time, vectors["v(smp)"], "v(smp)", rising=False)
+    if opens.size != ROWS + COUNTS:
+        raise MeasureError(f"v(smp) opens {opens.size} times, expected {ROWS + COUNTS}")
+    samples = value_at(time, out, opens)
+    reads, levels = samples[:ROWS], samples[ROWS:]
+
+    bits = np.array([(pattern >> row) & 1 for row in range(ROWS)])
+    read_errors = int(np.sum(np.abs(reads - ideal_level(bits, vcm, lsb)) > 0.5 * lsb))
+    count_errors = int(np.sum(np.abs(levels - ideal_level(np.arange(COUNTS), vcm, lsb)) > 0.5 * lsb))
+    inl, step = endpoint_inl(levels)
+
+    return {
+        "read_errors": read_errors,
+        "count_errors": count_errors,
+        "errors": read_errors + count_errors,
+        "inl_lsb": float(np.max(np.abs(inl))),
+        "step_mv": float(abs(step)) * 1e3,
+        "offset_mv": float(levels[0] - vcm) * 1e3,
+        **levels_table(levels),
+    }
+
+
+def rest_before(time, control, start, stop, rest, tolerance):
+    """Last sample in (start, stop) at which the control still sits at its rest level."""
+    inside = (time > start) & (time < stop) & (np.abs(control - rest) <= tolerance)
+    if not inside.any():
+        raise MeasureError(f"v(x0) does not rest at {rest:.3f} V before its edge at {stop * 1e9:.3f} ns")
+    return time[np.flatnonzero(inside)[-1]]
+
+
+def settling_time(time, out, edge, end, final, band):
+    """Time from edge to the last instant at which out lies outside final ± band."""
+    instants, samples = window(time, out, edge, end)
+    error = samples - final
+    outside = np.flatnonzero(np.abs(error) > band)
+    if outside.size == 0:
+        return 0.0
+    k = outside[-1]
+    if k == len(samples) - 1:
+        raise MeasureError(f"v(out) is outside the band at the end of the step at {edge * 1e9:.3f} ns")
+    level = np.sign(error[k]) * band
+    fraction = (level - error[k]) / (error[k + 1] - error[k])
+    return instants[k] + fraction * (instants[k + 1] - instants[k]) - edge
+
+
+def settle(vectors, lsb=LSB, band_lsb=BAND_LSB):
+    time, out, control = vectors["time"], vectors["v(out)"], vectors["v(x0)"]
+    band = band_lsb * lsb
+    low, high = control.min(), control.max()
+    tolerance = REST_TOLERANCE * (high - low)
+    instants, up = crossings(time, control, midlevel(control))
+
+    # The final value and the stillness check end where v(x0) leaves its level for the
+    # next edge, not at that edge's 50% point, because v(out) follows the plates at once.
+    times = {True: [], False: []}
+    for index, (edge, rising) in enumerate(zip(instants, up)):
+        if index + 1 < len(instants):
+            rest = high if rising else low
+            end = rest_before(time, control, edge, instants[index + 1], rest, tolerance)
+        else:
+            end = time[-1]
+        if end - edge < MIN_HOLD:
+            raise MeasureError(f"step at {edge * 1e9:.3f} ns lasts {(end - edge) * 1e9:.1f} ns, "
+                               f"under {MIN_HOLD * 1e9:.0f} ns")
+        drift = window_span(time, out, end - STILL_WINDOW, end)
+        if drift > 0.25 * band:
+            raise MeasureError(f"v(out) still moves {drift * 1e3:.2f} mV in the last {STILL_WINDOW * 1e9:.0f} ns "
+                               f"of the step at {edge * 1e9:.3f} ns")
+        final = window_mean(time, out, end - FINAL_WINDOW, end)
+        times[bool(rising)].append(settling_time(time, out, edge, end, final, band))
+
+    if not times[True] or not times[False]:
+        raise MeasureError(f"v(x0) has {len(times[True])} rising and {len(times[False])} falling edges, "
+                           "needs at least one of each")
+    rise, fall = float(max(times[True])), float(max(times[False]))
+    return {"settle_rise_ns": rise * 1e9, "settle_fall_ns": fall * 1e9, "settle_ns": max(rise, fall) * 1e9}
+
+
+def tester(vectors, vcm=VCM, lsb=LSB):
+    time = vectors["time"]
+    strobes = edges(time, vectors["v(strobe)"], "v(strobe)", rising=True)
+    if strobes.size != COUNTS:
+        raise MeasureError(f"v(strobe) rises {strobes.size} times, expected {COUNTS}")
+    levels = value_at(time, vectors["v(pad)"], strobes)
+    miscoded = int(np.sum(np.abs(levels - ideal_level(np.arange(COUNTS), vcm, lsb)) > 0.5 * lsb))
+    return {"miscoded": miscoded, **levels_table(levels)}
