@@ -24,7 +24,8 @@ a virtual ground, so it depends on matching and loop gain, not on switch sizes o
 ## Results
 
 Every figure below comes from the schematic netlists (no block is drawn yet), from
-`signoff run signoff/column.toml` on 2026-12-25 at the four corners typical (tt, 1.20 V,
+`signoff run signoff/column.toml` as `.ci/run` ran it on a clean clone on 2026-12-25, at the
+four corners typical (tt, 1.20 V,
 27 °C), slow_hot (ss, 1.08 V, 85 °C, wcs passives), slow_cold (ss, 1.08 V, 0 °C, wcs passives)
 and fast_cold (ff, 1.32 V, 0 °C, bcs passives). The worst corner is named.
 
@@ -40,7 +41,7 @@ and fast_cold (ff, 1.32 V, 0 °C, bcs passives). The worst corner is named.
 | Settling to 0.25 LSB after a 16-count step | ≤ 40 ns | 25.7 ns | slow_hot | schematic | met |
 | Output offset at count 0, mean ± 3σ of 30 samples | within ±37.5 mV | −6.5 mV | fast_cold | schematic | met |
 | Supply current | ≤ 300 uA | 272 uA | typical | schematic | met |
-| Output noise, estimate (stretch) | < 500 uV | 386 uV | slow_hot | schematic | met |
+| Output noise, estimate (stretch) | < 500 uV | 383 uV | slow_hot | schematic | met |
 | Settling within 25 ns (stretch) | ≤ 25 ns | 25.7 ns | slow_hot | schematic | missed |
 | Model against transistors | ≤ 3 mV | | |  | not built |
 | Sequencer bench, reset test, setup and hold slack, routing | | | |  | not built |
