@@ -1,7 +1,8 @@
 Output noise estimate: the reset sample plus the amplifier in compute mode
 * ngspice has no periodic noise analysis, so this is an estimate from two .noise runs. The
 * reset run gives the noise frozen when the switch opens: after release the loop returns COL
-* to its reference, so that sample reaches OUT as v(out) - v(col)/beta. The compute run gives
+* to its reference, so that sample reaches OUT as v(out) - v(col)/beta, with beta = Cf over all
+* of COL's capacitance, about 0.45. The compute run gives
 * the amplifier's own noise at OUT, integrated from 10 kHz, since the 100 ns cycle and the
 * 100 MOhm DC path both act only below that.
 .param vdd=1.2 vref=0.6 vcm=0.85 rst_level={vdd} test_level=0 unboosted=0 target=0.85 beta=0.45

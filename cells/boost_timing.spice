@@ -1,12 +1,13 @@
 * Boost control: closed while TEST or RST is high, opened 2 to 5 ns after RST falls
 .subckt boost_timing VDD VSS RST TEST BST BSTB
 
-* RST inverted, then an RC of about 4.4 ns
+* RST inverted, then an RC of about 3 ns
 XMAN RB RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMAP RB RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* rhigh and a MIM cap: their corners move the delay far less than a starved inverter's would
-XR0 RB RC VSS rhigh w=0.5u l=20u
-XC0 RC VSS cap_cmim w=7u l=7u
+* rppd and a MIM cap: rhigh's 25 % sheet corner and -2300 ppm/K stretched the delay to 7 ns
+* at slow_cold, and rppd moves only 10 %
+XR0 RB RC VSS rppd w=0.5u l=40u
+XC0 RC VSS cap_cmim w=10u l=10u
 
 * RSTD falls when RC crosses the threshold
 XMBN RSTD RC VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -16,7 +16,7 @@ XM5 TAIL NB VSS VSS sg13_hv_nmos w=240u l=4u ng=24 as=48.6p ad=45.6p ps=269.7u p
 
 * Second stage, 200 uA: the sink's current sets the falling slew of a 16-count step.
 * M6 runs at 0.1 uA/sq, under the mirror's density: its lower Vsg lifts N1 and with it M2's
-* Vds, and its lower vdsat keeps gm/gds near 75 with 0.23 V across it (OUT at 0.85 V, 1.08 V
+* Vds, and its lower vdsat keeps gm/gds near 80 with 0.23 V across it (OUT at 0.85 V, 1.08 V
 * supply). The price is about 1 mV of systematic input offset.
 XM6 OUT N1 VDD VDD sg13_lv_pmos w=1000u l=0.5u ng=100 as=193p ad=190p ps=1059u pd=1038u
 * sink, 20 units; L = 4 um for gm/gds near 50 with 0.25 V across it

@@ -41,7 +41,8 @@ marked *design* were found while the first circuits were simulated.
      - moderate
      - The boost closes while TEST or RST is high and opens 2 to 5 ns after the reset switch,
        through an rhigh-MIM delay. Own row: at least 45 degrees.
-     - loop_reset at every corner (row pm_reset); loop_reset_unboosted in ``make crossings``
+     - loop_reset at every corner (row pm_reset); switches bench at every corner (row
+       boost_delay, 2 to 5 ns); loop_reset_unboosted in ``make crossings``
    * - Compute margin is worst cold, not fast: at ss, 0 C with bcs caps it fell to 54 to 60
        degrees.
      - moderate

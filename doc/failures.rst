@@ -88,3 +88,12 @@ Offset sample stopped at slow_cold
 One of 120 offset runs stopped with "timestep too small" on VREF 5.5 ns into the reset, as
 the weight latches fell out of their metastable operating point. Fix: the benches that do
 not write the weights preload every latch with ``.ic``.
+
+Boost opened late at the slow corners
+-------------------------------------
+A review of the first landing measured the boost timing for the first time. Its rhigh and
+75 fF delay opened the boost 4.5 ns after the reset switch at typical, 5.8 ns at slow_hot and
+7.1 ns at slow_cold, against the 2 to 5 ns budget. rhigh's sheet resistance is 25 % high at
+its wcs corner and rises 2300 ppm/K towards the cold end. Fix: a 0.5/40 um rppd, which moves
+10 % at its corners, on a 150 fF MIM cap. The delay is 2.4 to 4.4 ns over the four corners
+and 3.2 to 3.4 ns at the crossings. The switches bench now holds it as a row.

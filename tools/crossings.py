@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tools/crossings.toml"
 CORNERS = ["fast_hot_low", "slow_cold_bcs", "fast_cold_wcs"]
-BENCHES = ["gain", "loop_compute", "loop_test", "loop_reset", "loop_reset_unboosted", "settle", "offset", "plate", "mux"]
+BENCHES = ["gain", "loop_compute", "loop_test", "loop_reset", "loop_reset_unboosted", "settle", "offset", "plate", "mux", "switches"]
 RECORD = ROOT / "doc" / "crossings.txt"
 
 

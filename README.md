@@ -71,15 +71,15 @@ Its stability is set for three loops. In compute mode the feedback factor is abo
 the column's 613 fF on COL, and OUT carries 0.5 pF. In test mode the 5 pF pad hangs behind the
 mux, which pulls the second pole down. During reset the reset switch closes the loop with a
 feedback factor of 1. One Cc cannot serve all three, so a transmission gate puts a 1.2 pF
-Cc_boost beside Cc whenever TEST or RST is high. In test mode the crossover then falls about
-threefold, below the test-mode second pole, while the bias, DC gain and offset stay those of
+Cc_boost beside Cc whenever TEST or RST is high. In test mode the crossover then falls more
+than twofold, below the test-mode second pole, while the bias, DC gain and offset stay those of
 compute mode, so a tester reading at PAD measures the compute-mode transfer. The boost opens
-2 to 5 ns after the reset switch, through an rhigh and MIM delay, so any ringing settles inside
+2 to 5 ns after the reset switch, through an rppd and MIM delay, so any ringing settles inside
 the loop before COL is isolated, and the switch's charge lands on nodes that the loop restores.
 
 The lv NMOS reaches a gm/gds of only 18 to 19 near its knee, so the first stage gives about
-23 dB at slow_hot. The second stage makes up the rest: M6 runs at 0.1 uA/sq, which lifts the
-first stage's output node and keeps M6's gm/gds near 75 with only 0.23 V across it when OUT is
+24 dB at slow_hot. The second stage makes up the rest: M6 runs at 0.1 uA/sq, which lifts the
+first stage's output node and keeps M6's gm/gds near 80 with only 0.23 V across it when OUT is
 at 0.85 V and the supply at 1.08 V.
 
 ## Ports
