@@ -40,7 +40,7 @@ and fast_cold (ff, 1.32 V, 0 °C, bcs passives). The worst corner is named.
 | Loop phase margin, test mode, 5 pF pad through the mux | ≥ 45° | 73.6° | fast_cold | schematic | met |
 | Settling to 0.25 LSB after a 16-count step | ≤ 40 ns | 25.7 ns | slow_hot | schematic | met |
 | Output offset at count 0, mean ± 3σ of 30 samples | within ±37.5 mV | −6.5 mV | fast_cold | schematic | met |
-| Supply current | ≤ 300 uA | 272 uA | typical | schematic | met |
+| Supply current | ≤ 300 uA | 273 uA | typical | schematic | met |
 | Output noise, estimate (stretch) | < 500 uV | 383 uV | slow_hot | schematic | met |
 | Settling within 25 ns (stretch) | ≤ 25 ns | 25.7 ns | slow_hot | schematic | missed |
 | Model against transistors | ≤ 3 mV | | |  | not built |
@@ -50,7 +50,9 @@ and fast_cold (ff, 1.32 V, 0 °C, bcs passives). The worst corner is named.
 The project's own rows also hold the OTA's headroom (Vds − vdsat of at least 50 mV for M1,
 M2, M5 and M6 with OUT at 0.85 V and for M7 with OUT at 0.25 V; the least is 56.6 mV, M1 at
 slow_hot), the plate settling (0.003 LSB at slow_cold against 0.01 LSB), the weight write
-(0.13 ns against 20 ns) and the test mux's on-resistance (1.17 to 2.49 kOhm against 1 to 3 kOhm).
+(0.13 ns against 20 ns), the test mux's on-resistance (1.17 to 2.49 kOhm against 1 to 3 kOhm),
+the reset switch's on-resistance (1.64 kOhm at slow_cold against 2 kOhm) and the delay from the
+reset switch opening to the boost opening (2.4 to 4.4 ns against 2 to 5 ns).
 The noise figure is an estimate, because ngspice has no periodic noise analysis: two `.noise`
 runs give the sample frozen at reset release and the amplifier's own noise in compute mode.
 
