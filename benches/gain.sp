@@ -1,12 +1,10 @@
 OTA open-loop DC gain at three output levels
 .include ../cells/ota.spice
-.include ../cells/bias.spice
 .param vdd=1.2 vref=0.6 vcm=0.85 target=0.55
 
 VDD vdd 0 {vdd}
 VCM vcm 0 {vcm}
 IB vdd nb 10u
-Xbias 0 nb bias
 Xdut vdd 0 inn vcm out nb 0 vdd ota
 
 * A bounded servo sets the DC input that holds OUT at its target; the 1 GH choke opens that

@@ -7,7 +7,6 @@
 .include ../cells/reset_switch.spice
 .include ../cells/boost_timing.spice
 .include ../cells/test_mux.spice
-.include ../cells/bias.spice
 .include sampler.inc
 
 VDD vdd 0 {vdd}
@@ -16,7 +15,6 @@ RREF vrefs vref 25
 VCM vcms 0 {vcm}
 RCM vcms vcm 25
 IB vdd nb 10u
-Xbias 0 nb bias
 
 * rows idle: weights written low, plates on VSS
 VLOW low 0 0

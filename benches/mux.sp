@@ -1,4 +1,4 @@
-* test mux on-resistance and off-state leakage
+* test mux on-resistance and the pad current with the mux open
 
 .include ../cells/test_mux.spice
 
@@ -14,10 +14,17 @@ EPAD pad pad_offset out 0 1
 VPADOFFSET pad_offset 0 -1m
 CPAD pad 0 5p
 
-* leakage: mux open, OUT at 0.85 V, PAD at the bottom of the range
-VLEAKOUT leak_out 0 0.85
-VLEAKPAD leak_pad 0 0.25
-XLEAK vdd 0 0 leak_out leak_pad test_mux
+* pad current with the mux open: PAD held at either rail, OUT at either end of its range
+VLEAK1 pad1 0 0
+VLEAK2 pad2 0 0
+VLEAK3 pad3 0 {vdd}
+VLEAK4 pad4 0 {vdd}
+VLOW out_low 0 0.25
+VHIGH out_high 0 0.85
+XLEAK1 vdd 0 0 out_low pad1 test_mux
+XLEAK2 vdd 0 0 out_high pad2 test_mux
+XLEAK3 vdd 0 0 out_low pad3 test_mux
+XLEAK4 vdd 0 0 out_high pad4 test_mux
 
 .control
 set num_threads=1
@@ -33,11 +40,14 @@ else
   echo "mux: on-resistance sweep incomplete"
 end
 
-* The leakage figure is defined at 85 C, whatever the corner's own temperature.
-option temp=85
 op
-let off_leak_pa = abs(i(VLEAKOUT)) * 1e12
-echo "off_leak_pa = $&off_leak_pa"
+let pad_na = abs(vector(4))
+let pad_na[0] = 1e9*abs(i(VLEAK1))
+let pad_na[1] = 1e9*abs(i(VLEAK2))
+let pad_na[2] = 1e9*abs(i(VLEAK3))
+let pad_na[3] = 1e9*abs(i(VLEAK4))
+let pad_leak_na = maximum(pad_na)
+echo "pad_leak_na = $&pad_leak_na"
 .endc
 
 .end

@@ -24,7 +24,4 @@ XMP3 BSTB RSTD P2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * BST drives the boost gate's NMOS
 XMON BST BSTB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMOP BST BSTB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-XW0 BST VSS cparasitic c=5f
-XW1 BSTB VSS cparasitic c=5f
 .ends boost_timing

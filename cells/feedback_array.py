@@ -13,11 +13,5 @@ lines = [
     "* 5 x 5 um cap_cmim units, top plates on COL as in the column, so Cf/Cu tracks",
 ]
 lines += [f"XCF{unit} COL OUT cap_cmim w=5u l=5u" for unit in range(UNITS)]
-lines += [
-    "",
-    "* top- and bottom-plate wiring",
-    "XW0 COL VSS cparasitic c=10f",
-    "XW1 OUT VSS cparasitic c=10f",
-    ".ends feedback_array",
-]
+lines.append(".ends feedback_array")
 Path(__file__).with_name("feedback_array.spice").write_text("\n".join(lines) + "\n")

@@ -1,5 +1,5 @@
-* Two-stage Miller OTA with a switched compensation boost
-.subckt ota VDD VSS INN INP OUT NB BST BSTB
+* Two-stage Miller OTA with its bias and a switched compensation boost
+.subckt ota VDD VSS INN INP OUT IBIAS BST BSTB
 
 * input pair, 30 uA each at 3 uA/sq
 * L = 1.5 um: the lv NMOS reaches only gm/gds of 19 near its knee, and longer L buys 0.5 dB
@@ -11,8 +11,11 @@ XM2 N1 INP TAIL VSS sg13_lv_nmos w=15u l=1.5u ng=2 as=5.1p ad=2.85p ps=31.36u pd
 XM3 MIR MIR VDD VDD sg13_lv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 XM4 N1 MIR VDD VDD sg13_lv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 
+* bias diode on the bench current, 10 uA at 1 uA/sq and L = 4 um like the tail and the sink
+XM0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+
 * tail, 6 units of the bias diode
-XM5 TAIL NB VSS VSS sg13_hv_nmos w=240u l=4u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
+XM5 TAIL IBIAS VSS VSS sg13_hv_nmos w=240u l=4u ng=24 as=48.6p ad=45.6p ps=269.7u pd=249.1u
 
 * Second stage, 200 uA: the sink's current sets the falling slew of a 16-count step.
 * M6 runs at 0.1 uA/sq, under the mirror's density: its lower Vsg lifts N1 and with it M2's
@@ -20,21 +23,22 @@ XM5 TAIL NB VSS VSS sg13_hv_nmos w=240u l=4u ng=24 as=48.6p ad=45.6p ps=269.7u p
 * supply). The price is about 1 mV of systematic input offset.
 XM6 OUT N1 VDD VDD sg13_lv_pmos w=1000u l=0.5u ng=100 as=193p ad=190p ps=1059u pd=1038u
 * sink, 20 units; L = 4 um for gm/gds near 50 with 0.25 V across it
-XM7 OUT NB VSS VSS sg13_hv_nmos w=800u l=4u ng=80 as=155p ad=152p ps=851u pd=830.4u
+XM7 OUT SINK VSS VSS sg13_hv_nmos w=800u l=4u ng=80 as=155p ad=152p ps=851u pd=830.4u
+
+* Sink gate behind 60 kOhm. Each 16-count edge pushes about 0.15 pC through M7's
+* gate-drain overlap. On the diode's own node that kick took 130 ns to recover and pulled the
+* tail with it, which left OUT 2.7 mV short at the sample. Behind RSINK the kick stays on
+* M7's own 12 pF and decays over about a microsecond, slow enough to look like a small gain
+* error, and the diode node that feeds the tail hardly moves. No DC current flows in RSINK.
+XRSINK IBIAS SINK VSS rppd w=0.5u l=120u
 
 * Miller capacitor, 0.65 pF, bottom plate on OUT
 XCC N1 OUT cap_cmim w=20.8u l=20.8u
 
-* Boost capacitor, 1.2 pF, switched on N1's side so that the open switch adds only its
-* junctions to N1
-XCB CBX OUT cap_cmim w=28.2u l=28.2u
-XMBN N1 BST CBX VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMBP N1 BSTB CBX VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-
-* wiring estimates
-XW1 N1 VSS cparasitic c=15f
-XW2 MIR VSS cparasitic c=10f
-XW3 TAIL VSS cparasitic c=10f
-XW4 OUT VSS cparasitic c=20f
-XW5 CBX VSS cparasitic c=5f
+* Boost capacitor, 1.2 pF, switched on OUT's side. Open, its plate CBX floats near OUT's
+* reset level and moves only with N1, so it stays well inside the rails at every count and
+* no switch junction comes near forward bias.
+XCB N1 CBX cap_cmim w=28.2u l=28.2u
+XMBN OUT BST CBX VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMBP OUT BSTB CBX VDD sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 .ends ota

@@ -8,6 +8,4 @@ XMDP RSTB RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * PMOS switch: an NMOS would have at most 0.47 V of drive at 0.85 V.
 * 3 um gives 1.6 kOhm at slow_cold against the 2 kOhm budget; its channel charge is about 2 fC.
 XMSW COL RSTB OUT VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-
-XW0 RSTB VSS cparasitic c=2f
 .ends reset_switch

@@ -9,6 +9,11 @@ BAND_LSB = 0.25
 ROWS = 16
 COUNTS = 17
 
+# The second pass over the counts: every count follows one far from it, 0 right after 16.
+SCRAMBLED = (16, 0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8)
+
+SAMPLE_DELAY = 45e-9
+SETTLED_DELAY = 1e-6
 FINAL_WINDOW = 2e-9
 STILL_WINDOW = 10e-9
 MIN_HOLD = 100e-9
@@ -44,27 +49,39 @@ def levels_table(levels):
 
 
 def column(vectors, pattern, vcm=VCM, lsb=LSB):
-    """Reads and counts as OUT stands at the instants the next stage's switch opens."""
+    """Reads and counts as OUT stands at the instants the next stage's switch opens.
+
+    The counts are read twice, once upward and once in the SCRAMBLED order, so each count
+    is seen after two different predecessors."""
     time, out = vectors["time"], vectors["v(out)"]
     opens = edges(time, vectors["v(smp)"], "v(smp)", rising=False)
-    if opens.size != ROWS + COUNTS:
-        raise MeasureError(f"v(smp) opens {opens.size} times, expected {ROWS + COUNTS}")
+    if opens.size != ROWS + 2 * COUNTS:
+        raise MeasureError(f"v(smp) opens {opens.size} times, expected {ROWS + 2 * COUNTS}")
     samples = value_at(time, out, opens)
-    reads, levels = samples[:ROWS], samples[ROWS:]
+    reads, upward = samples[:ROWS], samples[ROWS:ROWS + COUNTS]
+    scrambled = np.empty(COUNTS)
+    scrambled[list(SCRAMBLED)] = samples[ROWS + COUNTS:]
 
     bits = np.array([(pattern >> row) & 1 for row in range(ROWS)])
+    ideal = ideal_level(np.arange(COUNTS), vcm, lsb)
     read_errors = int(np.sum(np.abs(reads - ideal_level(bits, vcm, lsb)) > 0.5 * lsb))
-    count_errors = int(np.sum(np.abs(levels - ideal_level(np.arange(COUNTS), vcm, lsb)) > 0.5 * lsb))
-    inl, step = endpoint_inl(levels)
+    count_errors = int(np.sum(np.abs(upward - ideal) > 0.5 * lsb) + np.sum(np.abs(scrambled - ideal) > 0.5 * lsb))
+    inl_upward, step = endpoint_inl(upward)
+    inl_scrambled, _ = endpoint_inl(scrambled)
+    worst_upward = float(np.max(np.abs(inl_upward)))
+    worst_scrambled = float(np.max(np.abs(inl_scrambled)))
 
     return {
         "read_errors": read_errors,
         "count_errors": count_errors,
         "errors": read_errors + count_errors,
-        "inl_lsb": float(np.max(np.abs(inl))),
+        "inl_lsb": max(worst_upward, worst_scrambled),
+        "inl_upward_lsb": worst_upward,
+        "inl_scrambled_lsb": worst_scrambled,
+        "history_lsb": float(np.max(np.abs(upward - scrambled))) / lsb,
         "step_mv": float(abs(step)) * 1e3,
-        "offset_mv": float(levels[0] - vcm) * 1e3,
-        **levels_table(levels),
+        "offset_mv": float(upward[0] - vcm) * 1e3,
+        **levels_table(upward),
     }
 
 
@@ -92,6 +109,8 @@ def settling_time(time, out, edge, end, final, band):
 
 
 def settle(vectors, lsb=LSB, band_lsb=BAND_LSB):
+    """Settling of every edge against the level that OUT holds at the end of that step,
+    and for the rising edges also the tail: OUT at the sample instant against OUT 1 us on."""
     time, out, control = vectors["time"], vectors["v(out)"], vectors["v(x0)"]
     band = band_lsb * lsb
     low, high = control.min(), control.max()
@@ -101,6 +120,7 @@ def settle(vectors, lsb=LSB, band_lsb=BAND_LSB):
     # The final value and the stillness check end where v(x0) leaves its level for the
     # next edge, not at that edge's 50% point, because v(out) follows the plates at once.
     times = {True: [], False: []}
+    tails = []
     for index, (edge, rising) in enumerate(zip(instants, up)):
         if index + 1 < len(instants):
             rest = high if rising else low
@@ -116,12 +136,20 @@ def settle(vectors, lsb=LSB, band_lsb=BAND_LSB):
                                f"of the step at {edge * 1e9:.3f} ns")
         final = window_mean(time, out, end - FINAL_WINDOW, end)
         times[bool(rising)].append(settling_time(time, out, edge, end, final, band))
+        if rising and end - edge >= SETTLED_DELAY:
+            before, sampled, settled = value_at(time, out, [edge - 1e-9, edge + SAMPLE_DELAY, edge + SETTLED_DELAY])
+            tails.append((abs(sampled - settled) / lsb, before - sampled, before - settled))
 
     if not times[True] or not times[False]:
         raise MeasureError(f"v(x0) has {len(times[True])} rising and {len(times[False])} falling edges, "
                            "needs at least one of each")
+    if not tails:
+        raise MeasureError(f"no rising step holds for {SETTLED_DELAY * 1e9:.0f} ns, so the tail cannot be read")
     rise, fall = float(max(times[True])), float(max(times[False]))
-    return {"settle_rise_ns": rise * 1e9, "settle_fall_ns": fall * 1e9, "settle_ns": max(rise, fall) * 1e9}
+    tail, step_sampled, step_settled = max(tails)
+    return {"settle_rise_ns": rise * 1e9, "settle_fall_ns": fall * 1e9, "settle_ns": max(rise, fall) * 1e9,
+            "tail_lsb": float(tail), "step_sampled_mv": float(step_sampled) * 1e3,
+            "step_settled_mv": float(step_settled) * 1e3}
 
 
 def tester(vectors, vcm=VCM, lsb=LSB):

@@ -29,9 +29,10 @@ def test_column_prints_every_figure(raw_of):
     done = run("column", raw_of(column_waves(column_samples(0x00F0, levels=levels))), "--pattern", "00F0")
     assert done.returncode == 0 and done.stderr == ""
     results = parsed(done.stdout)
-    assert list(results)[:6] == ["read_errors", "count_errors", "errors", "inl_lsb", "step_mv", "offset_mv"]
+    assert list(results)[:4] == ["read_errors", "count_errors", "errors", "inl_lsb"]
+    assert {"history_lsb", "step_mv", "offset_mv"} <= set(results)
     assert [name for name in results if name.startswith("level_")] == [f"level_{n:02d}" for n in range(17)]
-    assert results["count_errors"] == 1 and results["errors"] == 1
+    assert results["count_errors"] == 2 and results["errors"] == 2
     assert results["inl_lsb"] == pytest.approx(0.6, abs=1e-5)
     assert results["level_09"] == pytest.approx(VCM - 9.6 * LSB, abs=1e-6)
 
@@ -40,7 +41,8 @@ def test_settle_prints_the_worse_edge(raw_of):
     done = run("settle", raw_of(settle_waves([Step(True, 1e-9), Step(False, 2e-9)])))
     assert done.returncode == 0
     results = parsed(done.stdout)
-    assert list(results) == ["settle_rise_ns", "settle_fall_ns", "settle_ns"]
+    assert list(results)[:3] == ["settle_rise_ns", "settle_fall_ns", "settle_ns"]
+    assert "tail_lsb" in results
     assert results["settle_ns"] == results["settle_fall_ns"] > results["settle_rise_ns"]
 
 
@@ -85,20 +87,20 @@ def test_failure_is_one_line_and_no_figures(raw_of, tmp_path, arguments):
 
 
 def test_unsettled_step_prints_nothing(raw_of):
-    done = run("settle", raw_of(settle_waves([Step(True, 1e-9), Step(False, 200e-9)])))
+    done = run("settle", raw_of(settle_waves([Step(True, 1e-9), Step(False, 200e-9, hold=200e-9)])))
     assert done.returncode != 0 and done.stdout == ""
     assert "still moves" in done.stderr
 
 
 SETTLE_DECK = """\
 settle of an rc step
-Vx x0 0 pwl(0 0 20n 0 20.1n 1.2 220n 1.2 220.1n 0)
-Vd drive 0 pwl(0 0.85 20n 0.85 20.1n 0.25 220n 0.25 220.1n 0.85)
+Vx x0 0 pwl(0 0 20n 0 20.1n 1.2 1120n 1.2 1120.1n 0)
+Vd drive 0 pwl(0 0.85 20n 0.85 20.1n 0.25 1120n 0.25 1120.1n 0.85)
 R1 drive out 1k
 C1 out 0 2p
 .control
 set num_threads=1
-tran 10p 420n
+tran 10p 1320n
 write settle.raw v(out) v(x0)
 .endc
 .end
@@ -117,3 +119,4 @@ def test_settle_on_a_real_ngspice_file(tmp_path):
     results = parsed(done.stdout)
     assert results["settle_rise_ns"] == pytest.approx(expected, rel=5e-3)
     assert results["settle_fall_ns"] == pytest.approx(expected, rel=5e-3)
+    assert results["tail_lsb"] == pytest.approx(0, abs=1e-4)

@@ -26,8 +26,8 @@ def test_ideal_column(raw_of):
 
 
 @pytest.mark.parametrize("offset, step, count_errors", [
-    (-0.010, 0.039, 11),
-    (0.015, 0.036, 14),
+    (-0.010, 0.039, 22),
+    (0.015, 0.036, 28),
 ])
 def test_gain_and_offset_leave_no_inl(raw_of, offset, step, count_errors):
     levels = VCM + offset - COUNTS * step
@@ -95,7 +95,7 @@ def test_errors_on_known_samples(raw_of):
     levels[13] += 0.45 * LSB
 
     result = measured(raw_of, column_samples(PATTERN, reads=reads, levels=levels))
-    assert (result["read_errors"], result["count_errors"], result["errors"]) == (2, 2, 4)
+    assert (result["read_errors"], result["count_errors"], result["errors"]) == (2, 4, 6)
 
 
 def test_row_i_holds_bit_i(raw_of):
@@ -110,7 +110,7 @@ def test_sample_is_taken_as_the_switch_opens(raw_of):
     assert result["level_00"] == pytest.approx(VCM)
 
 
-@pytest.mark.parametrize("samples", [32, 34])
+@pytest.mark.parametrize("samples", [49, 51])
 def test_wrong_number_of_samples(raw_of, samples):
     all_samples = column_samples(PATTERN)
     all_samples = np.resize(all_samples, samples)
@@ -119,5 +119,38 @@ def test_wrong_number_of_samples(raw_of, samples):
 
 
 def test_data_ending_before_the_last_opening(raw_of):
-    with pytest.raises(MeasureError, match="opens 32 times"):
+    with pytest.raises(MeasureError, match="opens 49 times"):
         measured(raw_of, column_samples(PATTERN), tail=-1e-9)
+
+
+def test_scrambled_order_is_its_own(raw_of):
+    from measure.figures import SCRAMBLED
+    assert sorted(SCRAMBLED) == list(COUNTS)
+    assert abs(SCRAMBLED.index(16) - SCRAMBLED.index(0)) == 1
+
+
+@pytest.mark.parametrize("shift", [0.05, -0.05])
+def test_history_of_one_count(raw_of, shift):
+    scrambled = IDEAL.copy()
+    scrambled[0] += shift * LSB
+    result = measured(raw_of, column_samples(PATTERN, scrambled=scrambled))
+    assert result["history_lsb"] == pytest.approx(abs(shift), rel=1e-6)
+    assert result["offset_mv"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("bowed", ["upward", "scrambled"])
+def test_inl_is_the_worse_order(raw_of, bowed):
+    bow = IDEAL + 0.2 * LSB * COUNTS * (16 - COUNTS) / 64
+    flat = IDEAL + 0.1 * LSB * COUNTS * (16 - COUNTS) / 64
+    levels, scrambled = (bow, flat) if bowed == "upward" else (flat, bow)
+    result = measured(raw_of, column_samples(PATTERN, levels=levels, scrambled=scrambled))
+    assert result["inl_lsb"] == pytest.approx(0.2, rel=1e-6)
+    assert result[f"inl_{bowed}_lsb"] == pytest.approx(0.2, rel=1e-6)
+    assert result["history_lsb"] == pytest.approx(0.1 * 64 / 64, rel=1e-6)
+
+
+def test_scrambled_miscode_counts(raw_of):
+    scrambled = IDEAL.copy()
+    scrambled[9] -= 0.6 * LSB
+    result = measured(raw_of, column_samples(PATTERN, scrambled=scrambled))
+    assert result["count_errors"] == 1

@@ -1,6 +1,6 @@
 import pytest
 
-from cases.synthetic import LSB, NS, Step, settle_waves, settling
+from cases.synthetic import EDGE, LSB, NS, Step, settle_waves, settling, tail
 from measure import MeasureError
 from measure.figures import settle
 from measure.raw import read_vectors
@@ -35,7 +35,7 @@ def test_band_option(raw_of):
 
 
 @pytest.mark.parametrize("steps", [
-    [Step(True, 1 * NS), Step(False, 200 * NS)],
+    [Step(True, 1 * NS), Step(False, 200 * NS, hold=200 * NS)],
     [Step(True, 1 * NS, ring=0.005), Step(False, 1 * NS)],
     [Step(False, 1 * NS), Step(True, 1 * NS, ring=0.004)],
 ], ids=["slow tail", "ringing rise", "ringing last step"])
@@ -57,3 +57,25 @@ def test_step_too_short(raw_of, steps):
 def test_one_direction_only(raw_of, rising):
     with pytest.raises(MeasureError, match="at least one of each"):
         measured(raw_of, [Step(rising, 1 * NS)])
+
+
+@pytest.mark.parametrize("slow", [2e-3, -2e-3], ids=["tail below", "tail above"])
+def test_tail_against_the_settled_level(raw_of, slow):
+    rise = Step(True, 1 * NS, slow=slow)
+    result = measured(raw_of, [rise, Step(False, 1 * NS)])
+    assert result["tail_lsb"] == pytest.approx(tail(rise) / LSB, rel=1e-2)
+    assert result["step_sampled_mv"] - result["step_settled_mv"] == pytest.approx(
+        1e3 * slow * (0.0 - 1.0) * (tail(rise) / abs(slow)), rel=1e-2)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["worse first", "worse last"])
+def test_worst_tail_of_two_rising_steps(raw_of, order):
+    rises = [Step(True, 1 * NS, slow=3e-3), Step(True, 1 * NS, slow=1e-3)]
+    steps = [rises[order[0]], Step(False, 1 * NS), rises[order[1]], Step(False, 1 * NS)]
+    result = measured(raw_of, steps)
+    assert result["tail_lsb"] == pytest.approx(tail(rises[0]) / LSB, rel=1e-2)
+
+
+def test_tail_needs_a_long_rising_step(raw_of):
+    with pytest.raises(MeasureError, match="holds for 1000 ns"):
+        measured(raw_of, [Step(True, 1 * NS, hold=500 * NS), Step(False, 1 * NS)])

@@ -66,13 +66,18 @@ def column_waves(samples, tail=50 * NS, pedestal=0.025):
     return time, {"v(out)": sampled(out, time), "v(smp)": sampled(smp, time)}
 
 
-def column_samples(pattern, reads=None, levels=None):
-    """Ideal reads of the pattern's rows and ideal counts 0 to 16, with overrides."""
+SCRAMBLED = (16, 0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8)
+
+
+def column_samples(pattern, reads=None, levels=None, scrambled=None):
+    """Ideal reads of the pattern's rows, ideal counts 0 to 16 upward, then the same counts
+    in the scrambled order, with overrides given in count order."""
     bits = np.array([(pattern >> row) & 1 for row in range(16)])
     ideal_reads = VCM - bits * LSB
     ideal_levels = VCM - np.arange(17) * LSB
-    return np.concatenate([ideal_reads if reads is None else reads,
-                           ideal_levels if levels is None else levels])
+    levels = ideal_levels if levels is None else np.asarray(levels)
+    scrambled = levels if scrambled is None else np.asarray(scrambled)
+    return np.concatenate([ideal_reads if reads is None else reads, levels, scrambled[list(SCRAMBLED)]])
 
 
 def tester_waves(levels, disturbance=0.03):
@@ -91,8 +96,10 @@ def tester_waves(levels, disturbance=0.03):
 class Step:
     rising: bool
     tau: float
-    hold: float = 200 * NS
+    hold: float = 1100 * NS
     ring: float = 0.0
+    slow: float = 0.0
+    slow_tau: float = 300 * NS
 
 
 FEEDTHROUGH = 0.1
@@ -127,10 +134,16 @@ def settle_waves(steps, lead=20 * NS):
         t = time[span]
         answer = target + (kick - target) * np.exp(-(t - middle) / step.tau)
         answer += step.ring * np.sin(2 * np.pi * RING_FREQUENCY * (t - middle))
+        answer += step.slow * np.exp(-(t - middle) / step.slow_tau)
         before = t < middle
         answer[before] = start + (kick - start) * (t[before] - departure) / (EDGE / 2)
         out[span] = answer
     return time, {"v(out)": out, "v(x0)": x0}
+
+
+def tail(step, sample=45 * NS, settled=1000 * NS):
+    """OUT at the sample instant against OUT at the settled instant, both from the 50% point."""
+    return abs(step.slow * (np.exp(-sample / step.slow_tau) - np.exp(-settled / step.slow_tau)))
 
 
 def settling(step, band=0.25 * LSB):
