@@ -14,7 +14,12 @@ WRITE = 30        # ns a row: DIN settles 5 ns ahead of a 20 ns WL pulse
 CYCLE = 100       # ns a compute cycle
 
 # compute cycle, ns from its start
-X_RISE, SAMPLE, X_FALL, RST_RISE, TRACK = 10, 55, 60, 70, 80
+X_RISE, SAMPLE, X_FALL, RST_RISE = 10, 55, 60, 80
+
+# The next stage tracks from 5 ns, after the boost has opened. Its held charge then lands
+# while the compute loop holds OUT, where it leaves no trace on COL. Dumped during reset, it
+# was still settling when RST fell and read as a memory of the last count.
+TRACK = 5
 
 
 class Line:
@@ -47,13 +52,13 @@ def sequence():
     def compute(rows):
         nonlocal time
         lines["rst"].set(time, False)
+        lines["smp"].set(time + TRACK, True)
         for row in rows:
             lines[f"x{row}"].set(time + X_RISE, True)
         lines["smp"].set(time + SAMPLE, False)
         for row in rows:
             lines[f"x{row}"].set(time + X_FALL, False)
         lines["rst"].set(time + RST_RISE, True)
-        lines["smp"].set(time + TRACK, True)
         time += CYCLE
 
     write(PATTERN)
@@ -84,6 +89,9 @@ def deck():
         "VCM vcms 0 {vcm}",
         "RCM vcms vcm 25",
         "IB vdd ibias 10u",
+        "* Newton start for the bias node: one mismatch sample's operating point put it at 92 V, with",
+        "* the sink's resistor beyond its model's range",
+        ".nodeset v(ibias)=0.65",
         "",
         f"* controls through 200 Ohm with {EDGE:g} ns edges; weights 0x{PATTERN:04X}, bit i on row i",
     ]
@@ -98,7 +106,7 @@ def deck():
         "+ " + " ".join(words[22:]) + " rst test out pad column",
         "CPAD pad 0 5p",
         "",
-        "* next stage: tracks OUT and opens 55 ns into each cycle, where OUT is read",
+        "* next stage: tracks OUT from 5 ns and opens 55 ns into each cycle, where OUT is read",
         "Xnext vdd 0 out smp held sampler",
         "",
         ".control",

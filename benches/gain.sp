@@ -21,6 +21,23 @@ CL out 0 0.9p
 .option rshunt=1e12
 .nodeset v(out)={target} v(inn)={vcm}
 
+* Replicas for vdsat. The OTA's own devices are not probed, because extraction splits and
+* renumbers them, so each replica copies its device's terminal voltages from the OTA's nets.
+ER1D r1d 0 xdut.mir 0 1
+ER1G r1g 0 inn 0 1
+ER2D r2d 0 xdut.n1 0 1
+ER2G r2g 0 vcm 0 1
+ERT rt 0 xdut.tail 0 1
+ERB rb 0 nb 0 1
+ERN1 rn1 0 xdut.n1 0 1
+ERO ro 0 out 0 1
+ERS rs 0 xdut.sink 0 1
+XR1 r1d r1g rt 0 sg13_lv_nmos w=15u l=1.5u ng=2
+XR2 r2d r2g rt 0 sg13_lv_nmos w=15u l=1.5u ng=2
+XR5 rt rb 0 0 sg13_hv_nmos w=240u l=4u ng=24
+XR6 ro rn1 vdd vdd sg13_lv_pmos w=1000u l=0.5u ng=100
+XR7 ro rs 0 0 sg13_hv_nmos w=800u l=4u ng=80
+
 .control
 set num_threads=1
 let levels = vector(3)
@@ -35,13 +52,13 @@ foreach level 0.25 0.55 0.85
   op
   let miss_mv[index] = 1000*(v(out) - levels[index])
   if index = 0
-    let headroom[4] = 1000*(@n.xdut.xm7.nsg13_hv_nmos[vds] - @n.xdut.xm7.nsg13_hv_nmos[vdss])
+    let headroom[4] = 1000*(v(out) - @n.xr7.nsg13_hv_nmos[vdss])
   end
   if index = 2
-    let headroom[0] = 1000*(@n.xdut.xm1.nsg13_lv_nmos[vds] - @n.xdut.xm1.nsg13_lv_nmos[vdss])
-    let headroom[1] = 1000*(@n.xdut.xm2.nsg13_lv_nmos[vds] - @n.xdut.xm2.nsg13_lv_nmos[vdss])
-    let headroom[2] = 1000*(@n.xdut.xm5.nsg13_hv_nmos[vds] - @n.xdut.xm5.nsg13_hv_nmos[vdss])
-    let headroom[3] = 1000*(@n.xdut.xm6.nsg13_lv_pmos[vds] - @n.xdut.xm6.nsg13_lv_pmos[vdss])
+    let headroom[0] = 1000*(v(xdut.mir) - v(xdut.tail) - @n.xr1.nsg13_lv_nmos[vdss])
+    let headroom[1] = 1000*(v(xdut.n1) - v(xdut.tail) - @n.xr2.nsg13_lv_nmos[vdss])
+    let headroom[2] = 1000*(v(xdut.tail) - @n.xr5.nsg13_hv_nmos[vdss])
+    let headroom[3] = 1000*(v(vdd) - v(out) - @n.xr6.nsg13_lv_pmos[vdss])
   end
   ac lin 1 1 1
   let gain_db[index] = db(-v(out))

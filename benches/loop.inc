@@ -44,5 +44,18 @@ RRST rsts rstin 200
 VTEST tests 0 {test_level}
 RTEST tests testin 200
 
+* wires that join the leaves, from the drawn charge_amp's extraction less its leaves' own
+XJCOL col 0 cparasitic c=1f
+XJOUT out 0 cparasitic c=6.4f
+XJBST bst 0 cparasitic c=1.9f
+XJBSTB bstb 0 cparasitic c=2.3f
+XJBOOST bst bstb cparasitic c=5f
+XJRST rstin 0 cparasitic c=17.5f
+
+* wiring between the column's blocks, as in the column
+XWCOL col 0 cparasitic c=5f
+XWOUT out 0 cparasitic c=15f
+XWBIAS nb 0 cparasitic c=10f
+
 Vprobe out outa dc 0 ac 1
 Iprobe 0 out dc 0 ac 0

@@ -9,6 +9,9 @@ RREF vrefs vref 25
 VCM vcms 0 {vcm}
 RCM vcms vcm 25
 IB vdd ibias 10u
+* Newton start for the bias node: one mismatch sample's operating point put it at 92 V, with
+* the sink's resistor beyond its model's range
+.nodeset v(ibias)=0.65
 
 * reset released at 20 ns; no row active
 VRST rsts 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)

@@ -9,6 +9,9 @@ RREF vrefs vref 25
 VCM vcms 0 {vcm}
 RCM vcms vcm 25
 IB vdd ibias 10u
+* Newton start for the bias node: one mismatch sample's operating point put it at 92 V, with
+* the sink's resistor beyond its model's range
+.nodeset v(ibias)=0.65
 
 * controls through 200 Ohm with 0.2 ns edges
 VRST rsts 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
@@ -31,7 +34,7 @@ Xnext vdd 0 out smp held sampler
 
 .control
 set num_threads=1
-save v(out) v(x) v(vdd) v(xdut.xamp.xota.cbx)
+save v(out) v(x) v(vdd) v(xdut.xamp.xota_cbx)
 tran 0.1n 1400n
 let x0 = v(x)
 write settle.raw v(out) x0
@@ -40,8 +43,8 @@ write settle.raw v(out) x0
 let plate_low = -1
 let plate_high = 10
 let supply = -1
-meas tran plate_low min v(xdut.xamp.xota.cbx) from=25n to=1400n
-meas tran plate_high max v(xdut.xamp.xota.cbx) from=25n to=1400n
+meas tran plate_low min v(xdut.xamp.xota_cbx) from=25n to=1400n
+meas tran plate_high max v(xdut.xamp.xota_cbx) from=25n to=1400n
 meas tran supply find v(vdd) at=25n
 if supply > 0 & plate_low > -1 & plate_high < 10
   let boost_plate_margin_mv = 1000*(supply - plate_high)

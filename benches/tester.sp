@@ -13,6 +13,9 @@ Rref vref_source VREF 25
 Vcm vcm_source 0 {vcm}
 Rcm vcm_source VCM 25
 Ibias VDD IBIAS 10u
+* Newton start for the bias node: one mismatch sample's operating point put it at 92 V, with
+* the sink's resistor beyond its model's range
+.nodeset v(ibias)=0.65
 
 * Clock and reset
 * d_cosim starts with every output at 0, so the first clock edge comes at 0.1 ns
@@ -95,7 +98,7 @@ Cpad PAD VSS 5p
 
 * d_cosim holds RST and TEST low through the operating point, which leaves COL and the
 * boost capacitor's switched plate with no DC path.
-.ic v(xdut.col)={vcm} v(xdut.xamp.xota.cbx)={vdd-0.45}
+.ic v(xdut.col)={vcm} v(xdut.xamp.xota_cbx)={vdd-0.45}
 .include weights_zeros.inc
 
 .option noinit

@@ -3,13 +3,17 @@
 
 * input pair, 30 uA each at 3 uA/sq
 * L = 1.5 um: the lv NMOS reaches only gm/gds of 19 near its knee, and longer L buys 0.5 dB
-XM1 MIR INN TAIL VSS sg13_lv_nmos w=15u l=1.5u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
-XM2 N1 INP TAIL VSS sg13_lv_nmos w=15u l=1.5u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+XM1 MIR INN TAIL VSS sg13_lv_nmos w=15u l=1.5u ng=2 as=2.85p ad=2.85p ps=15.76u pd=15.76u
+XM2 N1 INP TAIL VSS sg13_lv_nmos w=15u l=1.5u ng=2 as=2.85p ad=2.85p ps=15.76u pd=15.76u
+* off dummies at the ends of the pair's row, both sides on MIR
+XMD1 MIR VSS MIR VSS sg13_lv_nmos w=15u l=1.5u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
 
 * mirror load at 0.15 uA/sq: low enough a Vsg to leave M1 50 mV of headroom at slow_hot,
 * and L = 0.5 um keeps its pole near 1e9 rad/s
-XM3 MIR MIR VDD VDD sg13_lv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
-XM4 N1 MIR VDD VDD sg13_lv_pmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+XM3 MIR MIR VDD VDD sg13_lv_pmos w=100u l=0.5u ng=10 as=19p ad=19p ps=103.8u pd=103.8u
+XM4 N1 MIR VDD VDD sg13_lv_pmos w=100u l=0.5u ng=10 as=19p ad=19p ps=103.8u pd=103.8u
+* off dummies at the ends of the mirror's row, both sides on MIR
+XMD2 MIR VDD MIR VDD sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * bias diode on the bench current, 10 uA at 1 uA/sq and L = 4 um like the tail and the sink
 XM0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
@@ -25,11 +29,12 @@ XM6 OUT N1 VDD VDD sg13_lv_pmos w=1000u l=0.5u ng=100 as=193p ad=190p ps=1059u p
 * sink, 20 units; L = 4 um for gm/gds near 50 with 0.25 V across it
 XM7 OUT SINK VSS VSS sg13_hv_nmos w=800u l=4u ng=80 as=155p ad=152p ps=851u pd=830.4u
 
-* Sink gate behind 60 kOhm. Each 16-count edge pushes about 0.15 pC through M7's
+* Sink gate behind 55 to 67 kOhm. Each 16-count edge pushes about 0.15 pC through M7's
 * gate-drain overlap. On the diode's own node that kick took 130 ns to recover and pulled the
 * tail with it, which left OUT 2.7 mV short at the sample. Behind RSINK the kick stays on
-* M7's own 12 pF and decays over about a microsecond, slow enough to look like a small gain
-* error, and the diode node that feeds the tail hardly moves. No DC current flows in RSINK.
+* M7's own 8.4 to 8.9 pF and decays with a time constant of about 0.5 us, and the diode node
+* that feeds the tail hardly moves. No DC current flows in RSINK, but after power-up the sink
+* needs about 3 us to settle within 1 mV.
 XRSINK IBIAS SINK VSS rppd w=0.5u l=120u
 
 * Miller capacitor, 0.65 pF, bottom plate on OUT

@@ -32,8 +32,8 @@ marked *design* were found while the first circuits were simulated.
    * - The next stage sampled OUT at the instant X fell; 10 to 20 ps of skew costs up to
        0.5 LSB at count 16.
      - serious
-     - Sample at 55 ns, X falls at 60 ns, RST rises at 70 ns; the tester strobe comes one
-       clock before the sequencer drops X.
+     - Sample at 55 ns, X falls at 60 ns, RST rises at 70 ns (80 ns since the review of the
+       first circuits); the tester strobe comes one clock before the sequencer drops X.
      - column bench (kit switch on 0.5 pF opening at 55 ns); tester bench
    * - Reset loop: with RST closed the feedback factor is 1 and the margin is 26 to 46 degrees
        without the boost; a boost that opened before the reset switch would freeze ringing
@@ -57,17 +57,18 @@ marked *design* were found while the first circuits were simulated.
      - loop_compute, loop_test, loop_reset print ``level_miss_mv`` and fail above 10 mV
    * - Reset-switch injection: a PMOS sized for 2 kOhm carries about 2 fC, so 2 to 3 mV at OUT.
      - moderate
-     - The offset budget carries 3 mV of injection; no dummy switch.
+     - The offset budget carries 4.5 mV of injection (3.2 to 4.2 mV measured on the
+       schematic at the cold corners); no dummy switch.
      - offset bench, 30 mismatch samples at every corner
    * - Binding rows must hold after extraction, but one configuration of kind models judges
        schematics, and the drawn charge amplifier had no configuration, benches or DRC and LVS
        gate of its own.
      - serious
-     - Not built yet: the charge amplifier is drawn in the next step, and it then gets a kind
-       analog configuration whose rows run the gain, loop, settle, offset and column benches
-       on its extracted netlist at all four corners, with DRC and LVS. The item stands in the
-       open list until then.
-     - open item ``charge_amp_extracted``
+     - The charge amplifier is drawn. ``signoff/charge_amp.toml`` (kind analog) runs DRC and LVS
+       on the assembly and its four leaves and holds the gain row on the extracted OTA; the
+       column configuration simulates the extracted assembly in every bench that places it,
+       and the extracted leaves in the gain and loop benches.
+     - ``signoff run signoff/charge_amp.toml``; every row of ``signoff/column.toml``
    * - *design* The lv NMOS reaches only gm/gds of 18 to 19 near its knee at slow_hot, so the
        first stage gives 23 dB, not the budgeted 25 to 26, and the first sizes gave 56.6 dB.
      - serious
@@ -79,3 +80,141 @@ marked *design* were found while the first circuits were simulated.
      - serious
      - A series rppd carries most of R_on, and the gate's PMOS well is tied to its OUT side.
      - mux bench at every corner (rows mux_ron_min, mux_ron_max)
+
+Review of the first circuits
+----------------------------
+
+Simulating the first schematics (no mismatch, one corner a run) found seven faults that no
+row could see. Each was repaired at its cause, and each now has a row or a test. The changes
+to the plan (the sink's bias filter, the boost switch on OUT's side, the switched mux well and
+the new reset timing) were then worked through by a reviewer who had no part in them, on the
+schematic at slow_cold and fast_cold; that review's findings follow the table. Figures below
+are from ``signoff sim`` runs of the schematic at one corner, the one named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - Slow tail on the bias line: each 16-count edge kicked the shared bias node by about
+       10 mV through M7's gate-drain overlap, and it recovered in 130 ns. OUT at the sample was
+       2.7 mV (0.073 LSB) short of its value 1 us later at slow_hot.
+     - serious
+     - M7's gate behind a 61 kOhm rppd on its own 8.4 to 8.9 pF; the diode node feeds only the
+       tail. The settle bench holds X for 1 us and measures against the settled level. Tail
+       0.005 LSB at slow_hot.
+     - row settle_tail (at most 0.02 LSB) at every corner
+   * - The tester read a different transfer: the strobe 320 ns after X read up to 8.2 mV above
+       the compute-mode sample at count 16 (slow_hot).
+     - serious
+     - Follows from the tail above. The tester bench prints its 17 levels, and ``make levels``
+       compares them with the column bench's levels of the same run. On the extracted core the
+       tester reads 0.02 to 0.054 LSB above the compute-mode sample, more than the 0.05 LSB
+       that would let the tester stand for compute mode at slow_hot, so the README no longer
+       claims that it does.
+     - tester bench (level_00 to level_16); ``make levels``, shown in the README
+   * - A count remembered the last one: RST rose 10 ns after X fell, with OUT still slewing,
+       and the next stage dumped its held charge into the reset loop at 80 ns. Count 0 read
+       7 mV low after a 16 at slow_hot.
+     - serious
+     - RST rises at 80 ns, and the next stage tracks from 5 ns, after the boost has opened.
+       The column bench also reads the counts in a scrambled order (16, 0, 15, 1, ...), and
+       INL is the worse order.
+     - row history (at most 0.03 LSB) and row inl at every corner
+   * - The test mux's well sat on the mux's middle node in compute mode, and its pad-side
+       junction was forward-biased by up to 0.66 V; count 16 read 6.8 mV high with PAD at VDD.
+     - serious
+     - The well switches to VDD in compute mode and to the middle node in test mode; its
+       junction to the substrate is in the netlist. Gate PMOS at L = 0.18 um.
+     - row mux_pad_leak (at most 1 nA) at every corner
+   * - The open boost plate fell to -31 mV at slow_cold, and the switch's NMOS drew about
+       40 nA from N1.
+     - moderate
+     - The boost switch sits on OUT's side, so the open plate stays near OUT's reset level.
+     - row boost_plate (at least 100 mV inside the rails) at every corner
+   * - The loop benches' unwrapping reported 240 degrees for a loop with an extra inversion,
+       so an OTA with swapped inputs would pass.
+     - serious
+     - The phase is folded at 1 kHz; each loop bench fails when the margin lies outside -180
+       to 180 degrees or the low-frequency phase is more than 90 degrees from negative
+       feedback.
+     - ``tests/test_loop_margin.py`` (linear stand-ins at 60 and 45 degrees, an inverted loop,
+       a servo with a lag); planted fault ``ota_inputs_swapped``
+   * - The step at the sample read 37.99 mV per count at slow_hot, against 37.43 mV from the
+       capacitor ratio and the DC gain: 9 mV at count 16.
+     - moderate
+     - Split below. After the repairs above, what remains at count 16 is budgeted to 2 mV.
+     - settle bench (``step_sampled_mv``, ``step_settled_mv``); the model row later
+
+The step at the sample instant
+------------------------------
+
+At slow_hot the first-order step at count 16 is 16 · VREF · Cu/Cf · βA0/(1 + βA0) =
+598.8 mV, with A0 = 61.2 dB from the gain bench and β = 0.45. Before the repairs the sample
+read 607.8 mV (37.99 mV a count) and the tester 600.5 mV. The tester strobes 320 ns after X,
+when the bias line has nearly recovered, so about 7 mV of the excess was the bias tail, and
+the upward-only ramp carried the memory of the count before.
+
+After the repairs, the settle deck at slow_hot gives for the 0-to-16 step, in compute mode,
+599.25 mV 45 ns after X, 598.98 mV at 320 ns and 599.06 mV at 1 us. In test mode (the same
+deck with TEST high) OUT ends 0.1 mV from the compute-mode level at 320 ns and 1 us; at 45 ns
+the test-mode loop is still slewing, which is why the tester waits 32 clocks. What remains at
+count 16 is budgeted as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Cause
+     - At count 16
+     - Held by
+   * - Tail between the sample and 1 us (sink filter, tail current)
+     - 0.2 mV
+     - row settle_tail, 0.02 LSB = 0.75 mV
+   * - Settled step above the first-order value (COL's parasitics and the loop gain at the
+       count-16 level, not in the first-order equation)
+     - 0.2 mV
+     - the model row, once the model is built
+   * - Memory of the count before (0.005 LSB at slow_hot, 0.012 LSB at slow_cold)
+     - 0.2 to 0.5 mV
+     - row history, 0.03 LSB = 1.1 mV
+   * - Total
+     - 0.6 to 0.9 mV
+     - budget 2 mV
+
+Review of the changed plan
+--------------------------
+
+The reviewer ran eight ngspice decks on the schematic and estimated the rest by hand. These
+held: the sink's DC path and noise (under 0.5 uV rms at OUT), the open boost plate's junctions
+(at least 0.15 V reverse at fast_cold) and leakage (under 10 uV a cycle, reset every cycle),
+the test and reset margins with the switch's R_on in series with the boost (at least 60.8
+degrees in reset), the mux well's DC hold, the next stage reconnecting at 5 ns (the sample
+moves by 0.04 mV or less with history) and the 20 ns reset at fast_cold. Its risks, and what
+we did with them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Risk
+     - Answer
+   * - Power-up: the sink's gate filter needs about 3 us to settle within 1 mV after IBIAS is
+       applied, and count 0 read 12 mV high 0.9 us after power-up at slow_cold. Every bench
+       starts from an operating point.
+     - IBIAS must be applied at least 3 us before the first count; the README's operating
+       conditions say so. The sequencer's own wait after reset comes with its bench.
+   * - A 20 ns reset leaves less margin on the history row once the loop is extracted (about
+       0.025 LSB estimated at slow_cold with a 20 % slower loop).
+     - The history row runs on the extracted core at every corner.
+   * - TEST edges: the well's junction model stopped ngspice (timestep too small) 1.4 ns
+       after TEST rose at 85 C.
+     - By hand, PAD stays within the gate's drop of the well, because MID sits behind the
+       series resistor. A scratch run at fast_cold gave at most 73 mV of forward bias with the
+       pad precharged to either rail; at 85 C the transient stops at the same diode, so no
+       bench toggles TEST.
+   * - The reset release steps OUT by 3.2 to 4.2 mV, above the 3 mV budget for injection.
+     - The offset row holds with more than five times margin; the budget now reads 4.5 mV.

@@ -97,3 +97,71 @@ A review of the first landing measured the boost timing for the first time. Its 
 its wcs corner and rises 2300 ppm/K towards the cold end. Fix: a 0.5/40 um rppd, which moves
 10 % at its corners, on a 150 fF MIM cap. The delay is 2.4 to 4.4 ns over the four corners
 and 3.2 to 3.4 ns at the crossings. The switches bench now holds it as a row.
+
+Slow tail on the sink's bias line
+---------------------------------
+M7's gate shared the bias diode's node, and each 16-count edge pushed about 0.15 pC into it
+through M7's gate-drain overlap. The node moved by about 10 mV and took 130 ns to recover,
+dragging the tail current with it. At slow_hot OUT at the sample was 2.7 mV short of its
+value 1 us later, and the step per count read 37.99 mV in compute mode against 37.53 mV in
+test mode. The settle bench missed it, because it took OUT 150 ns after X as final. Fix:
+M7's gate sits behind a 61 kOhm rppd (0.5/120 um) and its own 12 pF, so the kick stays off
+the diode's node, and the settle bench holds X for 1 us and prints the tail. The tail is
+0.005 LSB at slow_hot.
+
+Memory of the last count
+------------------------
+The column bench stepped the count upward only, so a count was always read after one of
+its neighbours. Read in a scrambled order, with 0 after 16, count 0 read 7 mV low after a
+16 at slow_hot (0.19 LSB, with the sink filter above in place). The reset loop was still
+settling when RST fell: RST rose 10 ns after X, while OUT was still slewing back, and the
+next stage dumped its held 0.3 pC onto OUT 10 ns later. With the next stage reconnecting at
+70 or 90 ns instead of 80 ns, count 0 after a 16 read 2.7 or 11 mV low. Fix: RST rises
+at 80 ns, when OUT is back within 25 mV, and the next stage tracks from 5 ns, when the
+compute loop is closed and its charge leaves no trace on COL. The largest change of a
+count's level with its history is 0.005 to 0.012 LSB.
+
+Test mux well forward-biased in compute mode
+--------------------------------------------
+With TEST low the mux PMOS's well sat on the mux's middle node, which follows OUT down to
+0.17 V after a 16-count edge, while the idle pad stayed near 0.85 V. The pad-side junction
+was forward-biased by up to 0.66 V at slow_hot, and a pad held at VDD read count 16 6.8 mV
+high. The well-to-substrate junction was not in the netlist. Fix: in compute mode the well
+is switched to VDD, in test mode to the middle node, and its junction to the substrate is a
+diode in the netlist. The gate PMOS went to L = 0.18 um, because at 0.13 um its
+subthreshold current from a pad at 0 V was 2 nA at fast_cold. The pad current with the mux
+open is 0.84 nA at most.
+
+Open boost plate below ground
+-----------------------------
+With the boost switch on N1's side, the open plate followed OUT down from N1's reset level
+and reached -31 mV at slow_cold. The switch's NMOS then conducted about 40 nA out of N1.
+Fix: the switch sits on OUT's side, so the open plate stays near OUT's reset level and moves
+only with N1. It stays 188 mV inside the rails at slow_hot through a count-16 cycle.
+
+Loop margin unwrapped past 180 degrees
+--------------------------------------
+The loop benches folded the margin with the phase at 10 kHz. A linear stand-in with an extra
+inversion gave a margin of 240 degrees and passed, so an OTA with its inputs swapped would
+have passed the compute-margin row. Fix: the phase is folded at 1 kHz, and each loop bench
+fails when the margin lies outside -180 to 180 degrees or the low-frequency phase is more
+than 90 degrees from that of negative feedback.
+
+Stretch settling not reached
+----------------------------
+The stretch row asks for 25 ns at every corner. With Cc = 0.65 pF the schematic settles in
+27.4 ns at slow_hot, on the falling edge, while the other corners take 21 to 23 ns. Three
+attempts were run on the schematic's settle decks, each at all four corners unless noted:
+
+- Sink at 220 and 240 uA (M7 of 22 and 24 units), slow_hot only: 28.0 and 28.5 ns. The edge is
+  not slew-limited, and the wider sink only loads OUT.
+- Cc = 0.58 pF: 24.2 ns at slow_hot, but the rising edge now rings out of the band, 25.3 ns at
+  typical and 26.1 ns at slow_cold. The compute margin fell from 67.7 to 66.0 degrees at
+  fast_cold.
+- Cc = 0.61 pF: 25.8 ns at slow_hot, 24.5 ns at typical, 23.5 ns at fast_cold, 21.0 ns at
+  slow_cold.
+
+The settling time jumps wherever the ringing crosses the 0.25 LSB band, so Cc alone cannot
+bring every corner under 25 ns. A nulling resistor in series with Cc would buy the margin
+that a smaller Cc loses, at the cost of a new device and another look at the three loops.
+Cc stays at 0.65 pF and the row stays missed.

@@ -122,14 +122,38 @@ def measure(regions):
     return counts
 
 
-def main(paths):
-    if not paths:
-        print("rules: usage: rules.py GDS [GDS ...]", file=sys.stderr)
+def netlist_cells(netlist, gds_dir):
+    # The sign-off bench names the cells through the netlist it simulates, so the figures
+    # belong to the layouts that were extracted for this run.
+    if not os.path.isfile(netlist):
+        raise LayoutError(f"{netlist}: no such netlist")
+    cells = []
+    with open(netlist, errors="replace") as lines:
+        for line in lines:
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt":
+                cells.append(words[1])
+    drawn = [os.path.join(gds_dir, f"{cell}.gds") for cell in cells
+             if os.path.isfile(os.path.join(gds_dir, f"{cell}.gds"))]
+    if not drawn:
+        raise LayoutError(f"{netlist}: no subcircuit has a layout in {gds_dir}")
+    return drawn
+
+
+def main(arguments):
+    if len(arguments) == 3 and arguments[0] == "--netlist":
+        paths = None
+    elif arguments and not arguments[0].startswith("-"):
+        paths = arguments
+    else:
+        print("rules: usage: rules.py GDS [GDS ...] | rules.py --netlist NETLIST GDS_DIR", file=sys.stderr)
         return 2
 
     totals = dict.fromkeys(FIGURES, 0)
     details = []
     try:
+        if paths is None:
+            paths = netlist_cells(arguments[1], arguments[2])
         for path in paths:
             counts = measure(read_layers(path))
             details.append(f"{path}: " + ", ".join(f"{name.removesuffix('_violations')} {counts[name]}"

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import MeasureError, figures
+from . import MeasureError, figures, levels
 from .raw import read_vectors
 
 
@@ -39,6 +39,10 @@ def parser():
     tester.add_argument("raw")
     tester.add_argument("--vcm", type=float, default=figures.VCM)
     tester.add_argument("--lsb", type=float, default=figures.LSB)
+
+    compare = commands.add_parser("levels", help="tester levels against column levels, per corner")
+    compare.add_argument("run", help="a sign-off run folder holding both benches' runs")
+    compare.add_argument("--lsb", type=float, default=figures.LSB)
     return top
 
 
@@ -53,9 +57,21 @@ def measure(arguments):
     return figures.tester(vectors, arguments.vcm, arguments.lsb)
 
 
+def print_levels(table):
+    for corner, differences in table.items():
+        worst = max(range(len(differences)), key=lambda count: abs(differences[count]))
+        verdict = "within" if abs(differences[worst]) <= levels.AGREEMENT_LSB else "beyond"
+        print(f"{corner}: tester - column at most {differences[worst]:+.4f} LSB at count {worst}, "
+              f"{verdict} {levels.AGREEMENT_LSB} LSB")
+
+
 def main(argv=None):
     try:
-        results = measure(parser().parse_args(argv))
+        arguments = parser().parse_args(argv)
+        if arguments.command == "levels":
+            print_levels(levels.compare_run(arguments.run, arguments.lsb))
+            return 0
+        results = measure(arguments)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -108,3 +108,27 @@ def test_failure_prints_no_figure(layouts, tmp_path, case):
     assert done.returncode != 0
     assert done.stdout == ""
     assert len(done.stderr.splitlines()) == 1 and done.stderr.startswith("rules: ")
+
+
+def test_netlist_names_the_layouts(layouts, tmp_path):
+    gds_dir = tmp_path / "gds"
+    gds_dir.mkdir()
+    (gds_dir / "amp.gds").write_bytes(layouts["tie_far_edge_201"].read_bytes())
+    (gds_dir / "spare.gds").write_bytes(layouts["gate_splits_nplus"].read_bytes())
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt amp A B\nX0 A B n1 0 sg13_lv_nmos\n.ends amp\n"
+                       ".SUBCKT other C\n.ends other\n")
+    done = run("--netlist", netlist, gds_dir)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["lu_b_violations"] == 1
+    assert "amp.gds" in done.stdout and "spare.gds" not in done.stdout
+
+
+@pytest.mark.parametrize("case", ["missing netlist", "no drawn subcircuit"])
+def test_netlist_without_layouts_fails(tmp_path, case):
+    netlist = tmp_path / "cells.spice"
+    if case == "no drawn subcircuit":
+        netlist.write_text(".subckt amp A B\n.ends amp\n")
+    done = run("--netlist", netlist, tmp_path)
+    assert done.returncode == 1 and done.stdout == ""
+    assert done.stderr.startswith("rules: ")

@@ -9,13 +9,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tools/crossings.toml"
 CORNERS = ["fast_hot_low", "slow_cold_bcs", "fast_cold_wcs"]
-BENCHES = ["gain", "loop_compute", "loop_test", "loop_reset", "loop_reset_unboosted", "settle", "offset", "plate", "mux", "switches"]
+BENCHES = ["gain", "loop_compute", "loop_test", "loop_reset", "loop_reset_unboosted", "settle", "offset", "plate", "mux",
+           "switches", "column"]
 RECORD = ROOT / "doc" / "crossings.txt"
 
 
 def main():
     lines = [
-        f"Corner crossings, run by tools/crossings.py on {datetime.date.today()} (schematic netlists).",
+        f"Corner crossings, run by tools/crossings.py on {datetime.date.today()} (the charge amplifier from its extracted layout, the array and the mux from their schematics).",
         f"Configuration {CONFIG}; benches {', '.join(BENCHES)}.",
         "",
     ]

@@ -18,54 +18,83 @@ a virtual ground, so it depends on matching and loop gain, not on switch sizes o
   |   6T latch, NAND2(Q,X),          |         |  feedback_array: 16 Cu     |  +->| test_mux |--> PAD (5 pF)
   |   VREF/GND plate driver, Cu      |         |  reset_switch, boost timing|     +----------+
   +----------------------------------+         +----------------------------+         ^ TEST
-                                                 bias: hv NMOS diode on IBIAS -> NB
+                                                 drawn: ota (with its bias diode),
+                                                 feedback_array, reset_switch,
+                                                 boost_timing and the assembly
 ```
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), from
-`signoff run signoff/column.toml` as `.ci/run` ran it on a clean clone on 2026-12-25, at the
-four corners typical (tt, 1.20 V,
-27 °C), slow_hot (ss, 1.08 V, 85 °C, wcs passives), slow_cold (ss, 1.08 V, 0 °C, wcs passives)
-and fast_cold (ff, 1.32 V, 0 °C, bcs passives). The worst corner is named.
+The charge amplifier is drawn and extracted; the weight cells, the write driver and the test mux
+are simulated from their schematics. Every figure below comes from `signoff run` on
+`signoff/column.toml` and `signoff/charge_amp.toml`, RUN_NOTE, at the four corners typical (tt,
+1.20 V, 27 °C), slow_hot (ss, 1.08 V, 85 °C, wcs passives), slow_cold (ss, 1.08 V, 0 °C, wcs
+passives) and fast_cold (ff, 1.32 V, 0 °C, bcs passives). The worst corner is named. "Extracted"
+means the charge amplifier's extracted netlist with the array and mux as schematics.
 
 | Row | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|
-| Whole column works, typical corner (errors) | 0 | 0 | typical | schematic | met |
-| Whole column works, every corner (errors) | 0 | 0 | all | schematic | met |
-| Test mode through the sequencer and pad (miscoded samples) | 0 | 0 | all | schematic | met |
-| INL after endpoint fit, counts 0 to 16 | ≤ 0.25 LSB | 0.009 LSB | slow_hot | schematic | met |
-| OTA open-loop DC gain, OUT 0.25 to 0.85 V | ≥ 60 dB | 61.2 dB | slow_hot | schematic | met |
-| Loop phase margin, compute mode, 0.5 pF | ≥ 60° | 66.8° | fast_cold | schematic | met |
-| Loop phase margin, test mode, 5 pF pad through the mux | ≥ 45° | 73.6° | fast_cold | schematic | met |
-| Settling to 0.25 LSB after a 16-count step | ≤ 40 ns | 25.7 ns | slow_hot | schematic | met |
-| Output offset at count 0, mean ± 3σ of 30 samples | within ±37.5 mV | −6.5 mV | fast_cold | schematic | met |
-| Supply current | ≤ 300 uA | 273 uA | typical | schematic | met |
-| Output noise, estimate (stretch) | < 500 uV | 383 uV | slow_hot | schematic | met |
-| Settling within 25 ns (stretch) | ≤ 25 ns | 25.7 ns | slow_hot | schematic | missed |
-| Model against transistors | ≤ 3 mV | | |  | not built |
-| Sequencer bench, reset test, setup and hold slack, routing | | | |  | not built |
-| Loop phase margin during reset, with the boost (own row) | ≥ 45° | 59.9° | fast_cold | schematic | met |
+| Whole column works, typical corner (errors) | 0 | 0 | typical | extracted | met |
+| Whole column works, every corner (errors) | 0 | 0 | all | extracted | met |
+| Test mode through the sequencer and pad (miscoded samples) | 0 | 0 | all | extracted | met |
+| INL after endpoint fit, counts 0 to 16, worse of two orders | ≤ 0.25 LSB | INL_W | INL_C | extracted | met |
+| OTA open-loop DC gain, OUT 0.25 to 0.85 V | ≥ 60 dB | GAIN_W | slow_hot | extracted OTA | met |
+| Loop phase margin, compute mode, 0.5 pF | ≥ 60° | PMC_W | fast_cold | extracted leaves | met |
+| Loop phase margin, test mode, 5 pF pad through the mux | ≥ 45° | PMT_W | fast_cold | extracted leaves | met |
+| Settling to 0.25 LSB after a 16-count step | ≤ 40 ns | SET_W | slow_hot | extracted | met |
+| Output offset at count 0, mean ± 3σ of 30 samples | within ±37.5 mV | OFF_W | fast_cold | extracted | met |
+| Supply current | ≤ 300 uA | SUP_W | typical | extracted | met |
+| Output noise, estimate (stretch) | < 500 uV | NOI_W | slow_hot | extracted leaves | met |
+| Settling within 25 ns (stretch) | ≤ 25 ns | SET_W | slow_hot | extracted | missed |
+| Model against transistors | ≤ 3 mV | | | | not built |
+| Sequencer bench, reset test, setup and hold slack, routing | | | | | not built |
 
-The project's own rows also hold the OTA's headroom (Vds − vdsat of at least 50 mV for M1,
-M2, M5 and M6 with OUT at 0.85 V and for M7 with OUT at 0.25 V; the least is 56.6 mV, M1 at
-slow_hot), the plate settling (0.003 LSB at slow_cold against 0.01 LSB), the weight write
-(0.13 ns against 20 ns), the test mux's on-resistance (1.17 to 2.49 kOhm against 1 to 3 kOhm),
-the reset switch's on-resistance (1.64 kOhm at slow_cold against 2 kOhm) and the delay from the
-reset switch opening to the boost opening (2.4 to 4.4 ns against 2 to 5 ns).
-The noise figure is an estimate, because ngspice has no periodic noise analysis: two `.noise`
-runs give the sample frozen at reset release and the amplifier's own noise in compute mode.
+The project's own rows:
 
-The same benches were run once at the crossings of the corner ranges (ff at 85 °C and 1.08 V,
-ss at 0 °C with bcs passives, ff at 1.32 V and 0 °C with wcs passives) by `make crossings`.
-Every row held there; the record is `doc/crossings.txt`. Without the boost the reset loop has
-only 36 to 41° of margin at those crossings, against 62 to 68° with it.
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| Loop phase margin during reset, with the boost | ≥ 45° | PMR_W | fast_cold |
+| Vds − vdsat of M1, M2, M5, M6 (OUT at 0.85 V) and M7 (OUT at 0.25 V) | ≥ 50 mV | 56.6 mV (M1) | slow_hot |
+| OUT at the sample against OUT 1 us later | ≤ 0.02 LSB | TAIL_W | slow_hot |
+| Change of a count's level with the count before it | ≤ 0.03 LSB | HIST_W | HIST_C |
+| Open boost plate inside the rails through a count-16 cycle | ≥ 100 mV | 187 mV | slow_hot |
+| Pad current with the mux open | ≤ 1 nA | 0.84 nA | fast_cold |
+| Test mux on-resistance | 1 to 3 kOhm | 1.17 to 2.32 kOhm | fast_cold, slow_cold |
+| Reset switch on-resistance | ≤ 2 kOhm | 1.64 kOhm | slow_cold |
+| Boost opens after the reset switch | 2 to 5 ns | 2.5 to 4.6 ns | fast_cold, slow_cold |
+| Plate error 2 ns after X | ≤ 0.01 LSB | 0.003 LSB | slow_cold |
+| Weight written within the word-line pulse | ≤ 20 ns | 0.13 ns | slow_cold |
+| LU.b and the wide-metal spacings, measured on the drawn GDS | 0 | 0 | |
+
+The headroom rows read the OTA's node voltages and take vdsat from kit devices that the gain
+bench places at the same terminal voltages. The noise figure is an estimate, because ngspice
+has no periodic noise analysis: two `.noise` runs give the sample frozen at reset release and
+the amplifier's own noise in compute mode.
+
+On the extracted core the step is STEP_RANGE mV a count, about 2 % under 37.5 mV. The drawn
+feedback array carries 12 fF of wiring between COL and OUT beside its 16 units, which adds to
+Cf. At count 16 that costs about 0.27 LSB of the function rows' 0.5 LSB.
+
+The tester reads PAD 320 ns after X through the mux, with the boost closed. `make levels`
+holds its 17 levels against the column bench's samples from the same run:
+
+LEVELS_TABLE
+
+At slow_hot the tester reads up to 0.054 LSB above the compute-mode sample at count 16, so
+the tester's levels stand for the compute-mode transfer only to about 2 mV.
+
+The same benches, and the whole column, were run once at the crossings of the corner ranges
+(ff at 85 °C and 1.08 V, ss at 0 °C with bcs passives, ff at 1.32 V and 0 °C with wcs
+passives) by `make crossings`. CROSS_NOTE The record is `doc/crossings.txt`.
 
 ## The charge amplifier
 
 The OTA is a two-stage Miller amplifier: an lv NMOS input pair with an lv PMOS mirror load,
 then a common-source lv PMOS stage with Cc = 0.65 pF from its gate to OUT. The tail and the
-sink are hv NMOS devices at L = 4 um, mirrored from a 10 uA bench current at 6 and 20 units.
+sink are hv NMOS devices at L = 4 um, mirrored from a 10 uA bench current into a bias diode
+inside the OTA, at 6 and 20 units. The sink's gate sits behind a 61 kOhm rppd on its own
+8.4 to 8.9 pF. Each 16-count edge pushes about 0.15 pC through the sink's gate-drain overlap,
+and on the shared bias node that kick took 130 ns to recover and pulled the tail with it.
 COL drives the pair device on the mirror's diode side, because that input inverts through the
 mirror and M6.
 
@@ -73,16 +102,41 @@ Its stability is set for three loops. In compute mode the feedback factor is abo
 the column's 613 fF on COL, and OUT carries 0.5 pF. In test mode the 5 pF pad hangs behind the
 mux, which pulls the second pole down. During reset the reset switch closes the loop with a
 feedback factor of 1. One Cc cannot serve all three, so a transmission gate puts a 1.2 pF
-Cc_boost beside Cc whenever TEST or RST is high. In test mode the crossover then falls more
-than twofold, below the test-mode second pole, while the bias, DC gain and offset stay those of
-compute mode, so a tester reading at PAD measures the compute-mode transfer. The boost opens
-2 to 5 ns after the reset switch, through an rppd and MIM delay, so any ringing settles inside
-the loop before COL is isolated, and the switch's charge lands on nodes that the loop restores.
+Cc_boost beside Cc whenever TEST or RST is high. The switch sits on OUT's side of Cc_boost, so
+the open plate floats near OUT's reset level and no switch junction comes near forward bias.
+In test mode the crossover then falls more than twofold, below the test-mode second pole. The
+boost opens 2 to 5 ns after the reset switch, through an rppd and MIM delay, so any ringing
+settles inside the loop before COL is isolated.
 
 The lv NMOS reaches a gm/gds of only 18 to 19 near its knee, so the first stage gives about
 24 dB at slow_hot. The second stage makes up the rest: M6 runs at 0.1 uA/sq, which lifts the
 first stage's output node and keeps M6's gm/gds near 80 with only 0.23 V across it when OUT is
 at 0.85 V and the supply at 1.08 V.
+
+## Layout
+
+![charge_amp](doc/charge_amp_layout.png)
+
+The drawn core is one Magic script, `layout/charge_amp.tcl`, which draws the four leaves from
+the kit's device generators and places them in `charge_amp`. `make layout` writes their GDS to
+`build/gds/` and adds the EXTBlock that Magic leaves out of the rppd bodies; `make picture`
+redraws the picture above.
+
+| Cell | Size | Area |
+|---|---|---|
+| ota | 172.0 × 80.1 um | 13 777 um² |
+| feedback_array | 43.2 × 43.2 um | 1 866 um² |
+| boost_timing | 16.6 × 11.8 um | 196 um² |
+| reset_switch | 3.5 × 7.4 um | 26 um² |
+| charge_amp | 232.6 × 80.1 um | 18 631 um² |
+
+The input pair is one row of dummy A B B A dummy with shared tail strips, in a closed substrate
+ring. The mirror is interdigitated with a dummy at each end. The bias diode, the tail and the
+sink share four hv rows of like 10/4 um fingers, the diode and the tail in the middle of one
+row. COL runs 11 um between the OTA, the reset switch and the array, then along the array's
+own through line, and no digital line runs beside or across it; the largest coupling from a
+digital net to COL is 0.03 fF (the reset switch's gate). The array holds 6 × 6 units, 16 of
+them Cf and 20 shorted dummies.
 
 ## Ports
 
@@ -91,7 +145,7 @@ at 0.85 V and the supply at 1.08 V.
 | VDD, VSS | supply | 1.2 V (1.08 to 1.32) | analog supply and ground |
 | VREF | analog in | 0.6 V | bottom-plate high level |
 | VCM | analog in | 0.85 V | non-inverting input and reset level |
-| IBIAS | analog in | 10 uA | bench current sunk into the bias diode |
+| IBIAS | analog in | 10 uA | bench current sunk into the bias diode in the OTA |
 | X[15:0] | digital in | 1.2 V CMOS | activations |
 | WL[15:0], DIN | digital in | 1.2 V CMOS | weight write enables and write data |
 | RST | digital in | 1 = reset | closes the reset switch across Cf and the boost |
@@ -99,41 +153,68 @@ at 0.85 V and the supply at 1.08 V.
 | OUT | analog out | 0.25 to 0.85 V | 0.85 V − n × 37.5 mV, drives 0.5 pF |
 | PAD | analog out | same | test copy of OUT through the mux |
 
-A compute cycle is 100 ns. RST falls at 0 ns, X rises at 10 ns, the next stage samples OUT at
-55 ns, X falls at 60 ns and RST rises at 70 ns. Weights are written with RST high and X low, by
-setting DIN and pulsing WL[i] for 20 ns. In test mode the sequencer in `rtl/` writes all ones
-and steps the count from 0 to 16, strobing a tester sample at PAD one clock before X drops.
+| Time in a compute cycle | Event |
+|---|---|
+| 0 ns | RST falls; the reset switch opens, then the boost (2 to 5 ns later) |
+| 5 ns | the next stage starts to track OUT |
+| 10 ns | X rises |
+| 55 ns | the next stage samples OUT, 45 ns after X |
+| 60 ns | X falls, and OUT returns near VCM |
+| 80 ns | RST rises; the reset switch and the boost close |
+| 100 ns | the next cycle |
+
+The next stage must not reconnect its sampling capacitor during reset. Its held charge then
+lands while the reset loop is still settling, and the residue reads as a memory of the last
+count, up to 0.19 LSB at slow_hot when it tracked from 80 ns. Weights are written with RST high
+and X low, by setting DIN and pulsing WL[i] for 20 ns. IBIAS must be applied at least 3 us
+before the first count, because the sink's gate filter settles with a time constant of about
+0.5 us. In test mode the sequencer in `rtl/` writes all ones and steps the count from 0 to 16,
+strobing a tester sample at PAD one clock before X drops.
 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine, and only its
 verdict counts: the last line of `signoff run` must read SIGNOFF PASS for the design to be
-signed off. It also needs ngspice 45 with XSPICE, Icarus Verilog 13, the IHP SG13G2 kit under
-`$PDK_ROOT`, and Python 3.11 with the packages in `requirements.txt` (ngspice raw files are
-read with spicelib).
+signed off. It also needs ngspice 45 with XSPICE, Icarus Verilog 13, Magic 8.3, the IHP SG13G2
+kit under `$PDK_ROOT`, and Python 3.11 with the packages in `requirements.txt` (ngspice raw
+files are read with spicelib, and the layout rules are measured with KLayout's module).
 
+    make layout     # the drawn charge amplifier, GDS in build/gds
     make column     # the whole column at typical: the 17-count transfer and its INL
-    make test       # pytest on the measurement code, then signoff run on each configuration
+    make test       # pytest, then signoff run on each configuration, then make levels
 
-`make crossings` runs each block's shortest bench at the corner crossings and rewrites
-`doc/crossings.txt`. `.ci/run` installs what CI needs and calls `make test`.
+`make crossings` runs each block's shortest bench and the whole column at the corner
+crossings and rewrites `doc/crossings.txt`. `.ci/run` installs what CI needs and calls
+`make test`. CI_NOTE
+
+## Planted faults
+
+Each is a patch that `signoff run` applies to a copy of the project, which is then rebuilt with
+`make layout`; the named check must fail.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| BST and BSTB crossed between the boost timing and the OTA | `tests/faults/boost_lines_crossed.patch` | settling row |
+| OTA inputs swapped in the pair | `tests/faults/ota_inputs_swapped.patch` | compute margin row |
+| COL wire 0.4 um short of the feedback array | `tests/faults/col_wire_short.patch` | LVS of charge_amp |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE; `feedback_array.spice` is written by `feedback_array.py` |
+| `layout/` | the Magic script of the drawn core, the EXTBlock step and the LU.b and wide-metal rule measurement |
 | `benches/` | ngspice decks, one per figure; `column.sp` and the `weights_*.inc` preloads are written by their scripts |
 | `rtl/` | the test sequencer, SystemVerilog |
-| `measure/` | INL, settling and tester-sample measurements from ngspice raw files |
-| `tests/` | pytest cases for `measure/`, with synthetic inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `doc/` | the design review, the design failures and the crossings record |
+| `measure/` | INL, settling, tester-sample and level-comparison measurements from ngspice output |
+| `tests/` | pytest cases, with inputs written by the project in `tests/cases/`, and planted faults in `tests/faults/` |
+| `signoff/` | the two sign-off configurations, their locked limits and the list of open items |
+| `tools/` | the crossings run and the layout picture |
+| `doc/` | the design review, the design failures, the crossings record and the layout picture |
 
 ## Open items
 
 `signoff/pending` lists what is not built or not met, and CI prints it. The real-number model,
 the sequencer's self-checking bench, reset test and OpenROAD flow are not built yet, and their
-rows are open. The charge amplifier is not drawn yet, so every figure above is from the
-schematic; its layout, its extracted netlist's rows and its DRC and LVS come next. The stretch
-settling row is missed by 0.7 ns at slow_hot.
+rows are open, as are the logic and model faults and the datasheet. The stretch settling row is
+missed at slow_hot; three attempts are recorded in `doc/failures.rst`.
