@@ -218,3 +218,11 @@ we did with them:
        bench toggles TEST.
    * - The reset release steps OUT by 3.2 to 4.2 mV, above the 3 mV budget for injection.
      - The offset row holds with more than five times margin; the budget now reads 4.5 mV.
+   * - Found by ``make crossings`` on the extracted core: at ff, 85 C and 1.08 V the open mux
+       passes 27 nA between PAD and OUT, against the 1 nA that the four corners hold. It is
+       subthreshold current of the minimum-length gate devices, not a forward junction.
+     - The current flows into OUT, whose closed-loop output impedance is about 20 Ohm
+       (estimated, not simulated), so the sample moves by under 1 uV. The kit's lv NMOS leaks
+       more at longer L (a lone 12 um device at that corner: 27 nA at 0.13 um, 63 nA at 0.18 um,
+       145 nA at 0.3 um), so only a narrower gate, with more on-resistance, would cut it. The mux
+       is left as it is, and the finding is in the README.

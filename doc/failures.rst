@@ -165,3 +165,20 @@ The settling time jumps wherever the ringing crosses the 0.25 LSB band, so Cc al
 bring every corner under 25 ns. A nulling resistor in series with Cc would buy the margin
 that a smaller Cc loses, at the cost of a new device and another look at the three loops.
 Cc stays at 0.65 pF and the row stays missed.
+
+Offset sample lost its operating point after extraction
+-------------------------------------------------------
+The first sign-off run on the extracted charge amplifier lost one of 120 offset samples (fast_cold,
+sample 7): the transient stopped at its first step. Newton had settled on an operating point
+with the bias node at 92 V and the sink's gate far beyond the rppd model's range, which the
+model only warned about. Fix: the benches that place the column start Newton with the bias node
+at 0.65 V (``.nodeset``), and the sample then reads -4.8 mV like its neighbours.
+
+A second GDS write dropped an rppd's pSD
+----------------------------------------
+The layout script writes every leaf and then the assembly in one Magic session. Written a second
+time, an rppd lost its pSD layer without a warning, so the assembly's GDS held both of its
+resistors without pSD. A short Magic script that writes one boost timing twice shows it (3 pSD
+shapes in the rppd cell, then none). Fix: before each write the script moves each resistor's
+paint out and back by 1 um, after which the pSD is written. Each leaf inside the assembly's GDS
+matches the leaf's own GDS shape for shape.

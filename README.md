@@ -27,25 +27,26 @@ a virtual ground, so it depends on matching and loop gain, not on switch sizes o
 
 The charge amplifier is drawn and extracted; the weight cells, the write driver and the test mux
 are simulated from their schematics. Every figure below comes from `signoff run` on
-`signoff/column.toml` and `signoff/charge_amp.toml`, RUN_NOTE, at the four corners typical (tt,
-1.20 V, 27 °C), slow_hot (ss, 1.08 V, 85 °C, wcs passives), slow_cold (ss, 1.08 V, 0 °C, wcs
-passives) and fast_cold (ff, 1.32 V, 0 °C, bcs passives). The worst corner is named. "Extracted"
-means the charge amplifier's extracted netlist with the array and mux as schematics.
+`signoff/column.toml` and `signoff/charge_amp.toml`, as `.ci/run` ran them on a clean clone of
+commit 74433ff on 2026-12-25, at the four corners typical (tt, 1.20 V, 27 °C), slow_hot (ss,
+1.08 V, 85 °C, wcs passives), slow_cold (ss, 1.08 V, 0 °C, wcs passives) and fast_cold (ff, 1.32
+V, 0 °C, bcs passives). The worst corner is named. "Extracted" means the charge amplifier's
+extracted netlist with the array and mux as schematics.
 
 | Row | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|
 | Whole column works, typical corner (errors) | 0 | 0 | typical | extracted | met |
 | Whole column works, every corner (errors) | 0 | 0 | all | extracted | met |
 | Test mode through the sequencer and pad (miscoded samples) | 0 | 0 | all | extracted | met |
-| INL after endpoint fit, counts 0 to 16, worse of two orders | ≤ 0.25 LSB | INL_W | INL_C | extracted | met |
-| OTA open-loop DC gain, OUT 0.25 to 0.85 V | ≥ 60 dB | GAIN_W | slow_hot | extracted OTA | met |
-| Loop phase margin, compute mode, 0.5 pF | ≥ 60° | PMC_W | fast_cold | extracted leaves | met |
-| Loop phase margin, test mode, 5 pF pad through the mux | ≥ 45° | PMT_W | fast_cold | extracted leaves | met |
-| Settling to 0.25 LSB after a 16-count step | ≤ 40 ns | SET_W | slow_hot | extracted | met |
-| Output offset at count 0, mean ± 3σ of 30 samples | within ±37.5 mV | OFF_W | fast_cold | extracted | met |
-| Supply current | ≤ 300 uA | SUP_W | typical | extracted | met |
-| Output noise, estimate (stretch) | < 500 uV | NOI_W | slow_hot | extracted leaves | met |
-| Settling within 25 ns (stretch) | ≤ 25 ns | SET_W | slow_hot | extracted | missed |
+| INL after endpoint fit, counts 0 to 16, worse of two orders | ≤ 0.25 LSB | 0.014 LSB | slow_hot | extracted | met |
+| OTA open-loop DC gain, OUT 0.25 to 0.85 V | ≥ 60 dB | 61.2 dB | slow_hot | extracted OTA | met |
+| Loop phase margin, compute mode, 0.5 pF | ≥ 60° | 67.5° | fast_cold | extracted leaves | met |
+| Loop phase margin, test mode, 5 pF pad through the mux | ≥ 45° | 73.8° | fast_cold | extracted leaves | met |
+| Settling to 0.25 LSB after a 16-count step | ≤ 40 ns | 26.5 ns | slow_hot | extracted | met |
+| Output offset at count 0, mean ± 3σ of 30 samples | within ±37.5 mV | −5.7 mV | fast_cold | extracted | met |
+| Supply current | ≤ 300 uA | 272 uA | typical | extracted | met |
+| Output noise, estimate (stretch) | < 500 uV | 376 uV | slow_hot | extracted leaves | met |
+| Settling within 25 ns (stretch) | ≤ 25 ns | 26.5 ns | slow_hot | extracted | missed |
 | Model against transistors | ≤ 3 mV | | | | not built |
 | Sequencer bench, reset test, setup and hold slack, routing | | | | | not built |
 
@@ -53,10 +54,10 @@ The project's own rows:
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Loop phase margin during reset, with the boost | ≥ 45° | PMR_W | fast_cold |
+| Loop phase margin during reset, with the boost | ≥ 45° | 60.2° | fast_cold |
 | Vds − vdsat of M1, M2, M5, M6 (OUT at 0.85 V) and M7 (OUT at 0.25 V) | ≥ 50 mV | 56.6 mV (M1) | slow_hot |
-| OUT at the sample against OUT 1 us later | ≤ 0.02 LSB | TAIL_W | slow_hot |
-| Change of a count's level with the count before it | ≤ 0.03 LSB | HIST_W | HIST_C |
+| OUT at the sample against OUT 1 us later | ≤ 0.02 LSB | 0.009 LSB | slow_hot |
+| Change of a count's level with the count before it | ≤ 0.03 LSB | 0.014 LSB | slow_hot |
 | Open boost plate inside the rails through a count-16 cycle | ≥ 100 mV | 187 mV | slow_hot |
 | Pad current with the mux open | ≤ 1 nA | 0.84 nA | fast_cold |
 | Test mux on-resistance | 1 to 3 kOhm | 1.17 to 2.32 kOhm | fast_cold, slow_cold |
@@ -66,26 +67,39 @@ The project's own rows:
 | Weight written within the word-line pulse | ≤ 20 ns | 0.13 ns | slow_cold |
 | LU.b and the wide-metal spacings, measured on the drawn GDS | 0 | 0 | |
 
-The headroom rows read the OTA's node voltages and take vdsat from kit devices that the gain
-bench places at the same terminal voltages. The noise figure is an estimate, because ngspice
-has no periodic noise analysis: two `.noise` runs give the sample frozen at reset release and
-the amplifier's own noise in compute mode.
+The mux, plate and write rows come from the schematics of the mux and the array, the others from
+the extracted charge amplifier or its extracted leaves. The headroom rows read the OTA's node
+voltages and take vdsat from kit devices that the gain bench places at the same terminal
+voltages. The noise figure is an estimate, because ngspice has no periodic noise analysis: two
+`.noise` runs give the sample frozen at reset release and the amplifier's own noise in compute
+mode.
 
-On the extracted core the step is STEP_RANGE mV a count, about 2 % under 37.5 mV. The drawn
-feedback array carries 12 fF of wiring between COL and OUT beside its 16 units, which adds to
-Cf. At count 16 that costs about 0.27 LSB of the function rows' 0.5 LSB.
+On the extracted core the step is 36.68 to 36.82 mV a count, about 2 % under 37.5 mV. The drawn
+feedback array carries 12 fF of wiring between COL and OUT beside its 16 units (from its Magic
+extraction), which adds to Cf. At count 16 that costs about 0.27 LSB of the function rows' 0.5 LSB.
 
 The tester reads PAD 320 ns after X through the mux, with the boost closed. `make levels`
 holds its 17 levels against the column bench's samples from the same run:
 
-LEVELS_TABLE
+| Corner | Count 0 | Count 16 | Largest |
+|---|---|---|---|
+| typical | +0.024 LSB | +0.033 LSB | +0.033 LSB |
+| slow_hot | +0.021 LSB | +0.053 LSB | +0.053 LSB |
+| slow_cold | +0.021 LSB | +0.032 LSB | +0.032 LSB |
+| fast_cold | +0.026 LSB | +0.036 LSB | +0.036 LSB |
 
-At slow_hot the tester reads up to 0.054 LSB above the compute-mode sample at count 16, so
+At slow_hot the tester reads up to 0.053 LSB above the compute-mode sample at count 16, so
 the tester's levels stand for the compute-mode transfer only to about 2 mV.
 
-The same benches, and the whole column, were run once at the crossings of the corner ranges
-(ff at 85 °C and 1.08 V, ss at 0 °C with bcs passives, ff at 1.32 V and 0 °C with wcs
-passives) by `make crossings`. CROSS_NOTE The record is `doc/crossings.txt`.
+The same benches, and the whole column, were run once at the crossings of the corner ranges (ff
+at 85 °C and 1.08 V, ss at 0 °C with bcs passives, ff at 1.32 V and 0 °C with wcs passives) by
+`make crossings`. Every bench ran to its end there, with the history figure at 0.007 to 0.015
+LSB, INL at 0.014 LSB and settling at 25.2 ns at most. One figure falls outside a row that the
+four corners hold: at ff, 85 °C and 1.08 V the open mux passes 27 nA between PAD and OUT,
+against the 1 nA row, as subthreshold current of its minimum-length gate devices. That current
+flows into OUT, whose closed-loop output impedance is about 20 Ω (estimated from ro and the loop
+gain, not simulated), so it moves the sample by under 1 uV; it is not the forward-biased
+junction that the row was written against. The record is `doc/crossings.txt`.
 
 ## The charge amplifier
 
@@ -185,7 +199,7 @@ files are read with spicelib, and the layout rules are measured with KLayout's m
 
 `make crossings` runs each block's shortest bench and the whole column at the corner
 crossings and rewrites `doc/crossings.txt`. `.ci/run` installs what CI needs and calls
-`make test`. CI_NOTE
+`make test`. The clean-clone run above took 12 minutes on 8 cores.
 
 ## Planted faults
 
@@ -217,4 +231,5 @@ Each is a patch that `signoff run` applies to a copy of the project, which is th
 `signoff/pending` lists what is not built or not met, and CI prints it. The real-number model,
 the sequencer's self-checking bench, reset test and OpenROAD flow are not built yet, and their
 rows are open, as are the logic and model faults and the datasheet. The stretch settling row is
-missed at slow_hot; three attempts are recorded in `doc/failures.rst`.
+missed at slow_hot; three attempts are recorded in Design failures, section Stretch settling not
+reached.
