@@ -47,6 +47,7 @@ foreach level $levels
   let turns = floor((tph[0] + 180)/360)
   let tph = tph - 360*turns
   let low_phase = tph[0]
+  write loop_{$level}.raw tmag tph
   if abs(low_phase) > abs(low_phase_deg)
     let low_phase_deg = low_phase
   end

@@ -182,3 +182,37 @@ resistors without pSD. A short Magic script that writes one boost timing twice s
 shapes in the rppd cell, then none). Fix: before each write the script moves each resistor's
 paint out and back by 1 um, after which the pSD is written. Each leaf inside the assembly's GDS
 matches the leaf's own GDS shape for shape.
+
+Unit charge read 1 % high by the meter
+--------------------------------------
+The model bench first took the unit's charge and the feedback charge with ``meas tran integ``
+on the current of the source that holds COL. At typical it read 23.24 fC for one unit, and
+sixteen units switched at once gave 370.2 fC, 0.4 % short of sixteen times that. With the time
+step forced to 10 ps the single unit read 23.03 fC, so the trapezoidal sum over ngspice's coarse
+points was the error, not the circuit. Fix: a current-controlled source copies COL's current
+into 1 fF, which the simulator integrates with its own method. The unit then reads 22.98 fC at
+the default and the fine step alike, and sixteen units read exactly sixteen times one.
+
+Model against the next stage's feedthrough
+------------------------------------------
+With the parameters from the block runs, the model stood 0.85 mV above the transistor ramp at
+count 0 and 1.62 mV above at count 16 (typical), although the offset bench and the ramp gave the
+same OUT to 0.01 mV up to 55 ns after release. The ramp read OUT at the 50 % point of the next
+stage's falling control, where the transmission gate's own gate charge has already pulled OUT
+down by 0.83 mV at count 0 and 1.14 mV at count 16. That kick comes from the next stage's
+switching, not from the column. Fix: the model bench reads OUT where the control
+leaves the top 5 % of its swing, where the switch starts to open, and the model samples at the
+same instant. At typical the largest difference then fell to 0.38 mV, at count 16.
+
+Feedback capacitance read with the OTA forced
+---------------------------------------------
+The capacitor network first held OUT with a source while the extracted charge amplifier's OTA
+still drove it. At slow_hot the model then stood 1.98 mV above the transistor ramp at count 16,
+growing evenly with the count. A charge meter between the array and the charge amplifier in the
+ramp showed the array delivering sixteen times the network's unit charge to within 0.04 fC, so
+the excess lay on the amplifier's side: the closed loop behaved as if Cf were 685.0 fF, where the
+network had read 686.6 fF. With the OTA's output held apart from OUT by its own source, the
+network reads 685.6 fF; forced together with OUT, the OTA's first stage takes the OUT step
+through Cc while the charge is counted. Fix: the network places the drawn leaves, as the loop
+benches do, with the OTA's output on its own source. The model's largest difference fell to
+1.05 mV at slow_hot and 0.42 mV at typical (schematic array, extracted leaves).

@@ -78,16 +78,16 @@ module sequencer (
                         word_line <= '0;
                         step      <= '0;
                         row       <= row + 4'd1;
-                        if (row == LAST_ROW) begin
-                            data_in <= 1'b0;
-                            phase   <= MEASURE;
-                        end
+                        if (row == LAST_ROW)
+                            phase <= MEASURE;
                     end
                 end
 
                 // Counts 0 to 16
+                // DIN drops a clock after the last word line, so that row 15 has hold time too.
                 MEASURE: begin
-                    step <= next_step;
+                    data_in <= 1'b0;
+                    step    <= next_step;
                     case (next_step)
                         RELEASE_EDGE:  reset_column <= 1'b0;
                         ACTIVATE_EDGE: activation <= ~({ROWS{1'b1}} << count);

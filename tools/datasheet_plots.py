@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+"""Draws the datasheet's curves from one sign-off run of signoff/column.toml."""
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+from spicelib import RawRead  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.figures import LSB, endpoint_inl  # noqa: E402
+from measure.raw import read_vectors  # noqa: E402
+
+CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
+COLOURS = {"typical": "tab:blue", "slow_hot": "tab:red", "slow_cold": "tab:purple", "fast_cold": "tab:green"}
+LOOPS = [("loop_compute", "compute", 0.55), ("loop_test", "test", 0.55), ("loop_reset", "reset", 0.85)]
+FIGURE = re.compile(r"^\s*offset_mv\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+class PlotError(Exception):
+    pass
+
+
+def need(path):
+    if not path.is_file():
+        raise PlotError(f"{path} does not exist; run signoff run signoff/column.toml first")
+    return path
+
+
+def model_levels(run, corner):
+    rows = list(csv.DictReader(need(run / "spec" / "model" / corner / "levels.csv").open()))
+    if len(rows) != 17:
+        raise PlotError(f"{corner}: the model bench's table has {len(rows)} counts")
+    return np.array([float(row["transistors_v"]) for row in rows]), np.array([float(row["model_v"]) for row in rows])
+
+
+def column_levels(run, corner):
+    text = need(run / "spec" / "column" / corner / "post.log").read_text()
+    levels = []
+    for count in range(17):
+        match = re.search(rf"^level_{count:02d}\s*=\s*(\S+)", text, re.MULTILINE)
+        if not match:
+            raise PlotError(f"{corner}: the column bench's log has no level_{count:02d}")
+        levels.append(float(match.group(1)))
+    return np.array(levels)
+
+
+def transfer(run, out):
+    figure, (levels_axis, inl_axis) = plt.subplots(1, 2, figsize=(9, 3.6))
+    counts = np.arange(17)
+    for corner in CORNERS:
+        transistors, modelled = model_levels(run, corner)
+        colour = COLOURS[corner]
+        levels_axis.plot(counts, transistors, "o", color=colour, markersize=4, label=f"{corner}, transistors")
+        levels_axis.plot(counts, modelled, "-", color=colour, linewidth=1, label=f"{corner}, model")
+        inl, _ = endpoint_inl(column_levels(run, corner))
+        inl_axis.plot(counts, inl, "o-", color=colour, markersize=3, linewidth=1, label=corner)
+        model_inl, _ = endpoint_inl(modelled)
+        inl_axis.plot(counts, model_inl, ":", color=colour, linewidth=1)
+    levels_axis.set(xlabel="active count n", ylabel="OUT at the sample (V)", title="Transfer")
+    levels_axis.legend(fontsize=6, ncol=2)
+    inl_axis.axhline(0.25, color="grey", linewidth=0.8)
+    inl_axis.axhline(-0.25, color="grey", linewidth=0.8)
+    inl_axis.set(xlabel="active count n", ylabel="INL (LSB)", title="INL, column bench (dotted: model)", ylim=(-0.3, 0.3))
+    inl_axis.legend(fontsize=7)
+    save(figure, out / "transfer.png")
+
+
+def loop_curve(run, bench, corner, level):
+    path = need(run / "spec" / bench / corner / f"loop_{level:g}.raw")
+    raw = RawRead(path, dialect="ngspice", verbose=False)
+    frequency = np.abs(np.asarray(raw.get_axis()))
+    magnitude = np.abs(np.asarray(raw.get_trace("tmag").get_wave(0)))
+    phase = np.real(np.asarray(raw.get_trace("tph").get_wave(0)))
+    return frequency, 20 * np.log10(magnitude), phase
+
+
+def loops(run, out):
+    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(6.5, 5), sharex=True)
+    for (bench, mode, level), style in zip(LOOPS, ["-", "--", ":"]):
+        for corner in ["typical", "fast_cold"]:
+            frequency, gain_db, phase = loop_curve(run, bench, corner, level)
+            label = f"{mode}, {corner}, OUT {level:g} V"
+            gain_axis.semilogx(frequency, gain_db, style, color=COLOURS[corner], label=label)
+            phase_axis.semilogx(frequency, phase, style, color=COLOURS[corner])
+    gain_axis.axhline(0, color="grey", linewidth=0.8)
+    gain_axis.set(ylabel="|T| (dB)", title="Loop gain", ylim=(-40, 80))
+    gain_axis.legend(fontsize=7)
+    phase_axis.axhline(-180, color="grey", linewidth=0.8)
+    phase_axis.set(xlabel="frequency (Hz)", ylabel="phase of T (deg)", ylim=(-270, 0))
+    save(figure, out / "loop_gain.png")
+
+
+def settling(run, out):
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
+    for corner in CORNERS:
+        vectors = read_vectors(need(run / "spec" / "settle" / corner / "settle.raw"), ["v(out)", "x0"])
+        time, out_v = vectors["time"], vectors["v(out)"]
+        # X rises at 30 ns and falls at 1080 ns; each level is taken 5 ns before the next edge or the end
+        for axis, edge, settled in zip(axes, [30e-9, 1080e-9], [1075e-9, 1395e-9]):
+            inside = (time > edge - 5e-9) & (time < edge + 60e-9)
+            final = np.interp(settled, time, out_v)
+            axis.plot(1e9 * (time[inside] - edge), (out_v[inside] - final) / LSB, color=COLOURS[corner], label=corner)
+    for axis, title in zip(axes, ["count 0 to 16", "count 16 to 0"]):
+        axis.axhline(0.25, color="grey", linewidth=0.8)
+        axis.axhline(-0.25, color="grey", linewidth=0.8)
+        axis.set(xlabel="time after X (ns)", title=title, ylim=(-2, 2))
+    axes[0].set_ylabel("OUT from its settled level (LSB)")
+    axes[0].legend(fontsize=7)
+    save(figure, out / "settling.png")
+
+
+def offsets(run, out):
+    figure, axis = plt.subplots(figsize=(6, 3))
+    for position, corner in enumerate(CORNERS):
+        folders = sorted((run / "spec" / "offset").glob(f"{corner}_sample_*"))
+        if len(folders) != 30:
+            raise PlotError(f"{corner}: {len(folders)} offset samples, expected 30")
+        values = []
+        for folder in folders:
+            match = FIGURE.search(need(folder / "run.log").read_text())
+            if not match:
+                raise PlotError(f"{folder}: no offset_mv")
+            values.append(float(match.group(1)))
+        values = np.array(values)
+        axis.plot(np.full(values.size, position) + np.linspace(-0.2, 0.2, values.size), values, "o", color=COLOURS[corner], markersize=3)
+        axis.errorbar(position + 0.3, values.mean(), yerr=3 * values.std(ddof=1), fmt="s", color="black", markersize=3, capsize=3)
+    axis.axhline(37.5, color="grey", linewidth=0.8)
+    axis.axhline(-37.5, color="grey", linewidth=0.8)
+    axis.set_xticks(range(len(CORNERS)), CORNERS)
+    axis.set(ylabel="offset (mV)", title="Output offset, 30 mismatch samples a corner (bar: mean and 3 sigma)")
+    axis.title.set_fontsize(9)
+    save(figure, out / "offset.png")
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", type=Path, help="the run folder, build/signoff/column")
+    parser.add_argument("out", type=Path, help="folder for the PNG files")
+    arguments = parser.parse_args()
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    try:
+        transfer(arguments.run, arguments.out)
+        loops(arguments.run, arguments.out)
+        settling(arguments.run, arguments.out)
+        offsets(arguments.run, arguments.out)
+    except PlotError as error:
+        print(f"datasheet_plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
