@@ -174,8 +174,9 @@ is still a schematic.
 Three figures need a word. The noise is an estimate: ngspice has no periodic noise analysis, so
 two ``.noise`` runs give the sample frozen at reset release and the amplifier's own noise in
 compute mode. The step per count at the sample is about 2 % under 37.5 mV, because the drawn
-feedback array carries about 13 fF of wiring between COL and OUT beside its sixteen units, and
-at count 16 that uses about 0.3 LSB of the function rows' 0.5 LSB. The stretch settling row
+feedback array carries about 13 fF of wiring between COL and OUT beside its sixteen units (Cf of
+625.4 fF against sixteen units of 38.3 fF in the model bench's network at typical), and at count
+16 that uses about 0.3 LSB of the function rows' 0.5 LSB. The stretch settling row
 (25 ns) is missed at slow_hot, with three attempts recorded in the design failures.
 
 Curves
@@ -190,7 +191,8 @@ Curves
 .. figure:: loop_gain.png
 
    Loop gain in compute mode and test mode (OUT at 0.55 V) and during reset (OUT at 0.85 V), at
-   typical and fast_cold, from the loop benches on the extracted leaves.
+   typical and fast_cold, from the loop benches on the extracted leaves. Below about 100 kHz the
+   benches' 100 MOhm DC path on COL shapes the compute and test curves.
 
 .. figure:: settling.png
 

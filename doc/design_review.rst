@@ -185,6 +185,17 @@ count 16 is budgeted as follows.
      - 0.6 to 0.9 mV
      - budget 2 mV
 
+With the model built, the model row reads at most 1.05 mV, at slow_hot and count 16, in the
+clean-clone CI run of commit 05d3099 (extracted leaves in the network, extracted core in the
+ramp). Two effects that the first-order equation leaves out account for most of it. The OTA's
+gain falls from
+67.3 dB at OUT = 0.55 V, where T0 is taken, to 63.8 dB at 0.25 V, which adds about 0.3 mV at
+count 16 (arithmetic on that run's gain figures). The closed loop behaves as if Cf were about
+0.6 fF smaller than the network reads with the OTA's output held apart, which adds about 0.5 mV
+(from the scratch ramp with a charge meter in design failures, section Feedback capacitance read
+with the OTA forced). The last 0.3 mV was not split further. The row holds at every
+corner, so nothing was mended.
+
 Review of the changed plan
 --------------------------
 

@@ -216,3 +216,10 @@ network reads 685.6 fF; forced together with OUT, the OTA's first stage takes th
 through Cc while the charge is counted. Fix: the network places the drawn leaves, as the loop
 benches do, with the OTA's output on its own source. The model's largest difference fell to
 1.05 mV at slow_hot and 0.42 mV at typical (schematic array, extracted leaves).
+
+DIN dropped with the last word line
+-----------------------------------
+The sequencer cleared DIN on the same clock edge that dropped word line 15, so the last row had
+no hold time on its data, a race in silicon that RTL simulation does not show. Every other row
+kept DIN through the next row's write. It was found by reading the sequencer while its bench was
+written. Fix: DIN falls one clock later, on the first clock of the count phase.

@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 from spicelib import RawRead  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure import MeasureError  # noqa: E402
 from measure.figures import LSB, endpoint_inl  # noqa: E402
 from measure.raw import read_vectors  # noqa: E402
 
@@ -53,7 +54,7 @@ def column_levels(run, corner):
 
 
 def transfer(run, out):
-    figure, (levels_axis, inl_axis) = plt.subplots(1, 2, figsize=(9, 3.6))
+    figure, (levels_axis, inl_axis, error_axis) = plt.subplots(1, 3, figsize=(12, 3.6))
     counts = np.arange(17)
     for corner in CORNERS:
         transistors, modelled = model_levels(run, corner)
@@ -64,19 +65,22 @@ def transfer(run, out):
         inl_axis.plot(counts, inl, "o-", color=colour, markersize=3, linewidth=1, label=corner)
         model_inl, _ = endpoint_inl(modelled)
         inl_axis.plot(counts, model_inl, ":", color=colour, linewidth=1)
+        error_axis.plot(counts, 1e3 * (modelled - transistors), "o-", color=colour, markersize=3, linewidth=1, label=corner)
     levels_axis.set(xlabel="active count n", ylabel="OUT at the sample (V)", title="Transfer")
     levels_axis.legend(fontsize=6, ncol=2)
-    inl_axis.axhline(0.25, color="grey", linewidth=0.8)
-    inl_axis.axhline(-0.25, color="grey", linewidth=0.8)
-    inl_axis.set(xlabel="active count n", ylabel="INL (LSB)", title="INL, column bench (dotted: model)", ylim=(-0.3, 0.3))
+    inl_axis.set(xlabel="active count n", ylabel="INL (LSB)", title="INL, column bench (limit 0.25 LSB)", ylim=(-0.03, 0.03))
     inl_axis.legend(fontsize=7)
+    error_axis.axhline(3, color="grey", linewidth=0.8)
+    error_axis.axhline(-3, color="grey", linewidth=0.8)
+    error_axis.set(xlabel="active count n", ylabel="model - transistors (mV)", title="Model against the ramp", ylim=(-3.5, 3.5))
+    error_axis.legend(fontsize=7)
     save(figure, out / "transfer.png")
 
 
 def loop_curve(run, bench, corner, level):
     path = need(run / "spec" / bench / corner / f"loop_{level:g}.raw")
     raw = RawRead(path, dialect="ngspice", verbose=False)
-    frequency = np.abs(np.asarray(raw.get_axis()))
+    frequency = np.abs(np.asarray(raw.get_trace("frequency").get_wave(0)))
     magnitude = np.abs(np.asarray(raw.get_trace("tmag").get_wave(0)))
     phase = np.real(np.asarray(raw.get_trace("tph").get_wave(0)))
     return frequency, 20 * np.log10(magnitude), phase
@@ -91,7 +95,7 @@ def loops(run, out):
             gain_axis.semilogx(frequency, gain_db, style, color=COLOURS[corner], label=label)
             phase_axis.semilogx(frequency, phase, style, color=COLOURS[corner])
     gain_axis.axhline(0, color="grey", linewidth=0.8)
-    gain_axis.set(ylabel="|T| (dB)", title="Loop gain", ylim=(-40, 80))
+    gain_axis.set(ylabel="|T| (dB)", title="Loop gain", ylim=(-40, 100))
     gain_axis.legend(fontsize=7)
     phase_axis.axhline(-180, color="grey", linewidth=0.8)
     phase_axis.set(xlabel="frequency (Hz)", ylabel="phase of T (deg)", ylim=(-270, 0))
@@ -101,7 +105,7 @@ def loops(run, out):
 def settling(run, out):
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
     for corner in CORNERS:
-        vectors = read_vectors(need(run / "spec" / "settle" / corner / "settle.raw"), ["v(out)", "x0"])
+        vectors = read_vectors(need(run / "spec" / "settle" / corner / "settle.raw"), ["v(out)", "v(x0)"])
         time, out_v = vectors["time"], vectors["v(out)"]
         # X rises at 30 ns and falls at 1080 ns; each level is taken 5 ns before the next edge or the end
         for axis, edge, settled in zip(axes, [30e-9, 1080e-9], [1075e-9, 1395e-9]):
@@ -158,7 +162,7 @@ def main():
         loops(arguments.run, arguments.out)
         settling(arguments.run, arguments.out)
         offsets(arguments.run, arguments.out)
-    except PlotError as error:
+    except (PlotError, MeasureError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0

@@ -20,6 +20,7 @@ SOURCES = {
     "switches": "extracted leaves", "plate": "schematic", "mux": "schematic",
     "model": "model against the extracted core", "logic": "RTL against the model",
     "flow": "routed sequencer, OpenROAD", "rules": "drawn GDS",
+    "sequencer_reset": "RTL in Icarus",
 }
 
 
@@ -40,7 +41,9 @@ def values(run, config_name):
         raise TableError(f"{path} does not exist")
     table = {}
     for row in csv.DictReader(path.open()):
-        table.setdefault(row["row"], {})[row["where"]] = (float(row["value"]), row["netlist"])
+        # A mismatch row gives two values, the mean less and plus 3 sigma, at "corner, 3sigma of N samples".
+        corner = row["where"].split(",")[0].strip()
+        table.setdefault(row["row"], {}).setdefault(corner, []).append(float(row["value"]))
     return table
 
 
@@ -77,12 +80,14 @@ def table(run, config_name):
     for row in spec_rows(config):
         bench = row["figure"].split(".")[0]
         found = measured.get(row["name"], {})
-        cells = [number(found[corner][0]) if corner in found else "" for corner in CORNERS]
-        about = row.get("about", row["name"]) + (" (stretch)" if row.get("stretch") else "")
+        cells = [" to ".join(number(value) for value in sorted(found[corner])) if corner in found else "" for corner in CORNERS]
+        about = row.get("about", row["name"])
+        if row.get("stretch") and "stretch" not in about:
+            about += " (stretch)"
         verdict = status.get(row.get("about", row["name"]), "")
         if not verdict:
             raise TableError(f"{config_name}: no status for row {row['name']}")
-        lines.append([about, limit(row), *cells, SOURCES.get(bench, bench), verdict])
+        lines.append([about, limit(row), *cells, SOURCES.get(row["name"], SOURCES.get(bench, bench)), verdict])
     return lines
 
 

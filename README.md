@@ -8,6 +8,9 @@ top plates share the column line COL, which is the inverting input of a charge a
 every active product, to 0.25 V at a count of 16. The gain is a ratio of like capacitor units on
 a virtual ground, so it depends on matching and loop gain, not on switch sizes or the supply.
 
+The datasheet, `doc/datasheet.rst`, explains the design, its ports, conditions and timing, and
+holds every row of the specification at each corner with its curves.
+
 ```
   X[15:0] WL[15:0] DIN         VREF                VCM  IBIAS  RST  TEST
      |       |      |            |                  |     |     |     |
@@ -28,10 +31,11 @@ a virtual ground, so it depends on matching and loop gain, not on switch sizes o
 The charge amplifier is drawn and extracted; the weight cells, the write driver and the test mux
 are simulated from their schematics. Every figure below comes from `signoff run` on
 `signoff/column.toml` and `signoff/charge_amp.toml`, as `.ci/run` ran them on a clean clone of
-commit 74433ff on 2026-12-25, at the four corners typical (tt, 1.20 V, 27 °C), slow_hot (ss,
+commit 05d3099 on 2026-12-25, at the four corners typical (tt, 1.20 V, 27 °C), slow_hot (ss,
 1.08 V, 85 °C, wcs passives), slow_cold (ss, 1.08 V, 0 °C, wcs passives) and fast_cold (ff, 1.32
-V, 0 °C, bcs passives). The worst corner is named. "Extracted" means the charge amplifier's
-extracted netlist with the array and mux as schematics.
+V, 0 °C, bcs passives). Both configurations read SIGNOFF PASS. The worst corner is named; the
+datasheet gives every corner. "Extracted" means the charge amplifier's extracted netlist with
+the array and mux as schematics.
 
 | Row | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|
@@ -47,8 +51,12 @@ extracted netlist with the array and mux as schematics.
 | Supply current | ≤ 300 uA | 272 uA | typical | extracted | met |
 | Output noise, estimate (stretch) | < 500 uV | 376 uV | slow_hot | extracted leaves | met |
 | Settling within 25 ns (stretch) | ≤ 25 ns | 26.5 ns | slow_hot | extracted | missed |
-| Model against transistors | ≤ 3 mV | | | | not built |
-| Sequencer bench, reset test, setup and hold slack, routing | | | | | not built |
+| Model against transistors, every count | ≤ 3 mV | 1.05 mV | slow_hot | model against extracted | met |
+| Sequencer self-checking bench (failures) | 0 | 0 | | RTL and model | met |
+| Sequencer outputs unknown after reset (bits) | 0 | 0 | | RTL | met |
+| Sequencer setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 5.67 ns | slow | routed | met |
+| Sequencer hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 0.111 ns | fast | routed | met |
+| Sequencer routing violations | 0 | 0 | | routed | met |
 
 The project's own rows:
 
@@ -74,21 +82,22 @@ voltages. The noise figure is an estimate, because ngspice has no periodic noise
 `.noise` runs give the sample frozen at reset release and the amplifier's own noise in compute
 mode.
 
-On the extracted core the step is 36.68 to 36.82 mV a count, about 2 % under 37.5 mV. The drawn
-feedback array carries 12 fF of wiring between COL and OUT beside its 16 units (from its Magic
-extraction), which adds to Cf. At count 16 that costs about 0.27 LSB of the function rows' 0.5 LSB.
+On the extracted core the step is 36.66 to 36.81 mV a count (the model bench's g0 at the four
+corners), about 2 % under 37.5 mV. The drawn feedback array carries about 13 fF of wiring
+between COL and OUT beside its 16 units, which adds to Cf. At count 16 that costs about 0.3 LSB of
+the function rows' 0.5 LSB.
 
 The tester reads PAD 320 ns after X through the mux, with the boost closed. `make levels`
 holds its 17 levels against the column bench's samples from the same run:
 
 | Corner | Count 0 | Count 16 | Largest |
 |---|---|---|---|
-| typical | +0.024 LSB | +0.033 LSB | +0.033 LSB |
-| slow_hot | +0.021 LSB | +0.053 LSB | +0.053 LSB |
-| slow_cold | +0.021 LSB | +0.032 LSB | +0.032 LSB |
-| fast_cold | +0.026 LSB | +0.036 LSB | +0.036 LSB |
+| typical | +0.0235 LSB | +0.0335 LSB | +0.0335 LSB |
+| slow_hot | +0.0206 LSB | +0.0535 LSB | +0.0535 LSB |
+| slow_cold | +0.0213 LSB | +0.0317 LSB | +0.0317 LSB |
+| fast_cold | +0.0262 LSB | +0.0362 LSB | +0.0362 LSB |
 
-At slow_hot the tester reads up to 0.053 LSB above the compute-mode sample at count 16, so
+At slow_hot the tester reads up to 0.0535 LSB above the compute-mode sample at count 16, so
 the tester's levels stand for the compute-mode transfer only to about 2 mV.
 
 The same benches, and the whole column, were run once at the crossings of the corner ranges (ff
@@ -183,34 +192,68 @@ count, up to 0.19 LSB at slow_hot when it tracked from 80 ns. Weights are writte
 and X low, by setting DIN and pulsing WL[i] for 20 ns. IBIAS must be applied at least 3 us
 before the first count, because the sink's gate filter settles with a time constant of about
 0.5 us. In test mode the sequencer in `rtl/` writes all ones and steps the count from 0 to 16,
-strobing a tester sample at PAD one clock before X drops.
+strobing a tester sample at PAD 32 clocks after X rises and one clock before X drops.
+
+## The model and the sequencer
+
+`rtl/column_model.sv` is a real-number SystemVerilog model with the column's ports. OUT settles
+with one time constant τ towards VCM + Vos − n · g0 · T0/(1 + T0) after each edge of X, and
+towards VCM + Vos in reset; PAD follows OUT in test mode. The model bench (`benches/model.py`)
+takes the four parameters at each corner from block runs: g0 from the capacitor network alone
+(`benches/network.sp`), Vos from the offset bench without mismatch, T0 from the OTA gain bench
+and the network's capacitances, and τ from the compute loop's crossover and phase margin. It
+then runs the model in Icarus against a transistor ramp of counts 0 to 16 (`benches/ramp.sp`)
+and prints the largest difference where the next stage starts to open. The parameters and the
+agreement at each corner are in the datasheet.
+
+`rtl/sequencer.sv` runs the column in test mode. `benches/sequencer_bench.sv` checks it against
+the model (write phase, count order, strobe placement and each strobed PAD level), with the
+model's typical parameters from `tests/cases/column_typical.params` (written by `make params`);
+`benches/sequencer_reset.sv` fills its registers with unknowns and random patterns and counts
+unknown outputs after reset. `flow/sequencer.sh` takes it through the platform's stock
+OpenROAD flow at 100 MHz with the slow and fast Liberty corners and a 5 % derate, and times the
+routed block at both corners; one run takes about 1.5 minutes.
 
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine, and only its
 verdict counts: the last line of `signoff run` must read SIGNOFF PASS for the design to be
-signed off. It also needs ngspice 45 with XSPICE, Icarus Verilog 13, Magic 8.3, the IHP SG13G2
-kit under `$PDK_ROOT`, and Python 3.11 with the packages in `requirements.txt` (ngspice raw
-files are read with spicelib, and the layout rules are measured with KLayout's module).
+signed off. It also needs ngspice 45 with XSPICE, Icarus Verilog 13, Magic 8.3, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Yosys and KLayout, the IHP SG13G2 kit under
+`$PDK_ROOT`, and Python 3.11 with the packages in `requirements.txt` (ngspice raw files are read
+with spicelib, the layout rules are measured with KLayout's module, and the datasheet's curves
+are drawn with matplotlib).
 
     make layout     # the drawn charge amplifier, GDS in build/gds
     make column     # the whole column at typical: the 17-count transfer and its INL
+    make flow       # the sequencer through OpenROAD, in build/flow
     make test       # pytest, then signoff run on each configuration, then make levels
 
-`make crossings` runs each block's shortest bench and the whole column at the corner
-crossings and rewrites `doc/crossings.txt`. `.ci/run` installs what CI needs and calls
-`make test`. The clean-clone run above took 12 minutes on 8 cores.
+`make datasheet RUN=build/signoff RUN_NAME="..."` redraws the datasheet's curves and results
+table from the last sign-off run of both configurations, and `make params` rewrites the
+sequencer bench's parameter file from the same run. `make crossings` runs each block's
+shortest bench and the whole column at the corner crossings and rewrites `doc/crossings.txt`.
+`.ci/run` installs what CI needs and calls `make test`. The clean-clone run above took 16
+minutes on 8 cores.
 
 ## Planted faults
 
 Each is a patch that `signoff run` applies to a copy of the project, which is then rebuilt with
-`make layout`; the named check must fail.
+`make layout` where it touches a drawn cell; the named check must fail. In the run above each
+was caught.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| BST and BSTB crossed between the boost timing and the OTA | `tests/faults/boost_lines_crossed.patch` | settling row |
-| OTA inputs swapped in the pair | `tests/faults/ota_inputs_swapped.patch` | compute margin row |
+| BST and BSTB crossed between the boost timing and the OTA | `tests/faults/boost_lines_crossed.patch` | settling row, 78.8 ns at slow_hot |
+| OTA inputs swapped in the pair | `tests/faults/ota_inputs_swapped.patch` | compute margin row, no unity-gain crossing |
+| Miller capacitor at half its area | `tests/faults/miller_half.patch` | compute margin row, 57.4° at fast_cold |
+| Strobe one clock late in the sequencer | `tests/faults/strobe_late.patch` | sequencer bench, 32 failures |
 | COL wire 0.4 um short of the feedback array | `tests/faults/col_wire_short.patch` | LVS of charge_amp |
+
+The halved Miller capacitor also moves a printed parameter of the model: the model bench on the
+patched copy (`signoff sim signoff/column.toml model --corner typical`, run once outside CI on
+2026-12-25) gave a settling constant of 5.91 ns against 5.21 ns on the clean design, since the
+crossover rises and the margin falls. Its other three parameters stayed within 0.2 %.
 
 ## Files
 
@@ -218,18 +261,17 @@ Each is a patch that `signoff run` applies to a copy of the project, which is th
 |---|---|
 | `cells/` | one block a file, hand-written SPICE; `feedback_array.spice` is written by `feedback_array.py` |
 | `layout/` | the Magic script of the drawn core, the EXTBlock step and the LU.b and wide-metal rule measurement |
-| `benches/` | ngspice decks, one per figure; `column.sp` and the `weights_*.inc` preloads are written by their scripts |
-| `rtl/` | the test sequencer, SystemVerilog |
-| `measure/` | INL, settling, tester-sample and level-comparison measurements from ngspice output |
+| `benches/` | ngspice decks, one per figure, the model bench and the sequencer's benches; `column.sp`, `ramp.sp` and the `weights_*.inc` preloads are written by their scripts |
+| `rtl/` | the test sequencer and the real-number column model, SystemVerilog |
+| `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints |
+| `measure/` | INL, settling, tester-sample, level-comparison and model-parameter measurements from ngspice output |
 | `tests/` | pytest cases, with inputs written by the project in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, their locked limits and the list of open items |
-| `tools/` | the crossings run and the layout picture |
-| `doc/` | the design review, the design failures, the crossings record and the layout picture |
+| `tools/` | the crossings run, the layout picture and the datasheet's curves and results table |
+| `doc/` | the datasheet with its curves, the design review, the design failures, the crossings record and the layout picture |
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met, and CI prints it. The real-number model,
-the sequencer's self-checking bench, reset test and OpenROAD flow are not built yet, and their
-rows are open, as are the logic and model faults and the datasheet. The stretch settling row is
-missed at slow_hot; three attempts are recorded in Design failures, section Stretch settling not
-reached.
+`signoff/pending` lists what is not met, and CI prints it. The stretch settling row (25 ns) is
+missed at slow_hot, 26.5 ns on the extracted core; three attempts are recorded in Design
+failures, section Stretch settling not reached. It gates nothing.
