@@ -47,4 +47,8 @@ XMWELLUP VDD TEST WELL VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 * leakage per area err on the safe side.
 XDWELL VSS WELL dantenna l=10u w=8u
 
+* estimated wire loads: MID from the resistor's head to the gate, and the well switch's net
+XWMID MID VSS cparasitic c=2f
+XWWELL WELL VSS cparasitic c=1f
+
 .ends test_mux

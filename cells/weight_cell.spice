@@ -48,4 +48,12 @@ XMPLATEN plate select_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.1
 * unit capacitor, top plate on COL
 XCU COL plate cap_cmim w=5u l=5u
 
+* estimated wire loads
+* The plate's via stack from the drivers up to the Metal5 bottom plate, which the kit's
+* cap_cmim leaves to extraction.
+XWPLATE plate VSS cparasitic c=2f
+* X and WL in Metal2 across an estimated 8 um of cell
+XWX X VSS cparasitic c=1.5f
+XWWL WL VSS cparasitic c=1.5f
+
 .ends weight_cell
