@@ -108,13 +108,20 @@ def preamble(title):
     ]
 
 
+def control_sources(lines, names):
+    """Each named control as a PWL source behind 200 Ohm."""
+    out = []
+    for name in names:
+        out += [f"V{name.upper()} {name}s 0 pwl({lines[name].text()})", f"R{name.upper()} {name}s {name} 200"]
+    return out
+
+
 def deck():
     lines, counts_from, end = sequence()
     out = preamble("Whole column in compute mode: write, read each row, write ones, counts 0 to 16 upward and scrambled") + [
         f"* controls through 200 Ohm with {EDGE:g} ns edges; weights 0x{PATTERN:04X}, bit i on row i",
     ]
-    for name, line in lines.items():
-        out += [f"V{name.upper()} {name}s 0 pwl({line.text()})", f"R{name.upper()} {name}s {name} 200"]
+    out += control_sources(lines, lines)
     words = ["vdd", "0", "vref", "vcm", "ibias", "din"] + [f"wl{row}" for row in range(ROWS)] + [f"x{row}" for row in range(ROWS)]
     out += [
         "VTEST tests 0 0",
@@ -152,10 +159,7 @@ def ramp_deck():
     out = preamble("Whole column in compute mode: counts 0 to 16 upward on preloaded ones, for the model's bench") + [
         f"* controls through 200 Ohm with {EDGE:g} ns edges; no word line pulses, the weights are preloaded",
     ]
-    for name, line in lines.items():
-        if name == "din" or name.startswith("wl"):
-            continue
-        out += [f"V{name.upper()} {name}s 0 pwl({line.text()})", f"R{name.upper()} {name}s {name} 200"]
+    out += control_sources(lines, [name for name in lines if name != "din" and not name.startswith("wl")])
     words = ["vdd", "0", "vref", "vcm", "ibias", "low"] + ["low"] * ROWS + [f"x{row}" for row in range(ROWS)]
     out += [
         "VLOW lows 0 0",

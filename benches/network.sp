@@ -60,24 +60,41 @@ let col_total_ff = -1e15*imag(i(vcol))/(2*pi*1e6)
 print col_total_ff
 
 * Each charge is taken over 20 ns after its edge, less the drift of the 20 ns before.
+* A failed meas keeps the old value, so each reading starts out impossible.
 tran 0.05n 200n
-let charge_79 = 0
-let charge_99 = 0
-let charge_119 = 0
-let charge_129 = 0
-let charge_149 = 0
-let charge_169 = 0
+let missing = -1e9
+let charge_79 = missing
+let charge_99 = missing
+let charge_119 = missing
+let charge_129 = missing
+let charge_149 = missing
+let charge_169 = missing
+let out_before = missing
+let out_after = missing
 meas tran charge_79 find v(charge) at=79n
 meas tran charge_99 find v(charge) at=99n
 meas tran charge_119 find v(charge) at=119n
 meas tran charge_129 find v(charge) at=129n
 meas tran charge_149 find v(charge) at=149n
 meas tran charge_169 find v(charge) at=169n
-let unit_fc = (charge_119 - charge_99) - (charge_99 - charge_79)
-let feedback_fc = (charge_169 - charge_149) - (charge_149 - charge_129)
 meas tran out_before find v(out) at=145n
 meas tran out_after find v(out) at=169n
-let swing_v = out_before - out_after
-print unit_fc feedback_fc swing_v
+let readings = vector(8)
+let readings[0] = charge_79
+let readings[1] = charge_99
+let readings[2] = charge_119
+let readings[3] = charge_129
+let readings[4] = charge_149
+let readings[5] = charge_169
+let readings[6] = out_before
+let readings[7] = out_after
+if vecmin(readings) > missing
+  let unit_fc = (charge_119 - charge_99) - (charge_99 - charge_79)
+  let feedback_fc = (charge_169 - charge_149) - (charge_149 - charge_129)
+  let swing_v = out_before - out_after
+  print unit_fc feedback_fc swing_v
+else
+  echo "network: a charge or OUT reading failed"
+end
 .endc
 .end
