@@ -185,8 +185,8 @@ count 16 is budgeted as follows.
      - 0.6 to 0.9 mV
      - budget 2 mV
 
-With the model built, the model row reads at most 1.05 mV, at slow_hot and count 16, in the
-clean-clone CI run of commit 05d3099 (extracted leaves in the network, extracted core in the
+With the model built, the model row reads at most 1.06 mV, at slow_hot and count 16, in the
+clean-clone CI run of commit 9324547 (extracted leaves in the network, extracted core in the
 ramp). Two effects that the first-order equation leaves out account for most of it. The OTA's
 gain falls from
 67.3 dB at OUT = 0.55 V, where T0 is taken, to 63.8 dB at 0.25 V, which adds about 0.3 mV at

@@ -215,7 +215,8 @@ network had read 686.6 fF. With the OTA's output held apart from OUT by its own 
 network reads 685.6 fF; forced together with OUT, the OTA's first stage takes the OUT step
 through Cc while the charge is counted. Fix: the network places the drawn leaves, as the loop
 benches do, with the OTA's output on its own source. The model's largest difference fell to
-1.05 mV at slow_hot and 0.42 mV at typical (schematic array, extracted leaves).
+1.05 mV at slow_hot and 0.42 mV at typical (schematic array, extracted leaves) in the clean-clone
+CI run of 05d3099.
 
 DIN dropped with the last word line
 -----------------------------------
@@ -223,3 +224,12 @@ The sequencer cleared DIN on the same clock edge that dropped word line 15, so t
 no hold time on its data, a race in silicon that RTL simulation does not show. Every other row
 kept DIN through the next row's write. It was found by reading the sequencer while its bench was
 written. Fix: DIN falls one clock later, on the first clock of the count phase.
+
+Weight cell and mux without wire loads
+--------------------------------------
+A reading of the netlists before the issue closed found that the weight cell and the test mux,
+which stay schematics, carried junction areas but no estimated wire loads. Fix: 2 fF on each
+plate for its via stack, 1.5 fF on each row's X and WL across the cell, 2 fF on the mux's MID and
+1 fF on its well net. Between the clean-clone CI runs of 6ff783e and 9324547 every row stayed
+within its limit: the plate error at slow_cold went from 0.0030 to 0.0034 LSB, the history
+figure moved by at most 0.0005 LSB, and the model's largest difference went from 1.05 to 1.06 mV.

@@ -31,7 +31,7 @@ holds every row of the specification at each corner with its curves.
 The charge amplifier is drawn and extracted; the weight cells, the write driver and the test mux
 are simulated from their schematics. Every figure below comes from `signoff run` on
 `signoff/column.toml` and `signoff/charge_amp.toml`, as `.ci/run` ran them on a clean clone of
-commit 05d3099 on 2026-12-25, at the four corners typical (tt, 1.20 V, 27 °C), slow_hot (ss,
+commit 9324547 on 2026-12-25, at the four corners typical (tt, 1.20 V, 27 °C), slow_hot (ss,
 1.08 V, 85 °C, wcs passives), slow_cold (ss, 1.08 V, 0 °C, wcs passives) and fast_cold (ff, 1.32
 V, 0 °C, bcs passives). Both configurations read SIGNOFF PASS. The worst corner is named; the
 datasheet gives every corner. "Extracted" means the charge amplifier's extracted netlist with
@@ -49,9 +49,9 @@ the array and mux as schematics.
 | Settling to 0.25 LSB after a 16-count step | ≤ 40 ns | 26.5 ns | slow_hot | extracted | met |
 | Output offset at count 0, mean ± 3σ of 30 samples | within ±37.5 mV | −5.7 mV | fast_cold | extracted | met |
 | Supply current | ≤ 300 uA | 272 uA | typical | extracted | met |
-| Output noise, estimate (stretch) | < 500 uV | 376 uV | slow_hot | extracted leaves | met |
+| Output noise, estimate (stretch) | < 500 uV | 375 uV | slow_hot | extracted leaves | met |
 | Settling within 25 ns (stretch) | ≤ 25 ns | 26.5 ns | slow_hot | extracted | missed |
-| Model against transistors, every count | ≤ 3 mV | 1.05 mV | slow_hot | model against extracted | met |
+| Model against transistors, every count | ≤ 3 mV | 1.06 mV | slow_hot | model against extracted | met |
 | Sequencer self-checking bench (failures) | 0 | 0 | | RTL and model | met |
 | Sequencer outputs unknown after reset (bits) | 0 | 0 | | RTL | met |
 | Sequencer setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 5.67 ns | slow | routed | met |
@@ -71,7 +71,7 @@ The project's own rows:
 | Test mux on-resistance | 1 to 3 kOhm | 1.17 to 2.32 kOhm | fast_cold, slow_cold |
 | Reset switch on-resistance | ≤ 2 kOhm | 1.64 kOhm | slow_cold |
 | Boost opens after the reset switch | 2 to 5 ns | 2.5 to 4.6 ns | fast_cold, slow_cold |
-| Plate error 2 ns after X | ≤ 0.01 LSB | 0.003 LSB | slow_cold |
+| Plate error 2 ns after X | ≤ 0.01 LSB | 0.0034 LSB | slow_cold |
 | Weight written within the word-line pulse | ≤ 20 ns | 0.13 ns | slow_cold |
 | LU.b and the wide-metal spacings, measured on the drawn GDS | 0 | 0 | |
 
@@ -92,12 +92,12 @@ holds its 17 levels against the column bench's samples from the same run:
 
 | Corner | Count 0 | Count 16 | Largest |
 |---|---|---|---|
-| typical | +0.0235 LSB | +0.0335 LSB | +0.0335 LSB |
-| slow_hot | +0.0206 LSB | +0.0535 LSB | +0.0535 LSB |
+| typical | +0.0239 LSB | +0.0335 LSB | +0.0335 LSB |
+| slow_hot | +0.0205 LSB | +0.0538 LSB | +0.0538 LSB |
 | slow_cold | +0.0213 LSB | +0.0317 LSB | +0.0317 LSB |
-| fast_cold | +0.0262 LSB | +0.0362 LSB | +0.0362 LSB |
+| fast_cold | +0.0258 LSB | +0.0360 LSB | +0.0360 LSB |
 
-At slow_hot the tester reads up to 0.0535 LSB above the compute-mode sample at count 16, so
+At slow_hot the tester reads up to 0.0538 LSB above the compute-mode sample at count 16, so
 the tester's levels stand for the compute-mode transfer only to about 2 mV.
 
 The same benches, and the whole column, were run once at the crossings of the corner ranges (ff
@@ -233,7 +233,7 @@ are drawn with matplotlib).
 table from the last sign-off run of both configurations, and `make params` rewrites the
 sequencer bench's parameter file from the same run. `make crossings` runs each block's
 shortest bench and the whole column at the corner crossings and rewrites `doc/crossings.txt`.
-`.ci/run` installs what CI needs and calls `make test`. The clean-clone run above took 16
+`.ci/run` installs what CI needs and calls `make test`. The clean-clone run above took 15
 minutes on 8 cores.
 
 ## Planted faults
