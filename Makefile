@@ -53,8 +53,9 @@ LAYOUT_CELLS := ota feedback_array reset_switch boost_timing charge_amp
 layout:
 	mkdir -p build/layout build/gds
 	rm -f $(LAYOUT_CELLS:%=build/gds/%.gds)
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-		layout/charge_amp.tcl </dev/null >build/layout/magic.log 2>&1
+	LAYOUT_CELLS="$(LAYOUT_CELLS)" magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/build.tcl </dev/null >build/layout/magic.log 2>&1
 	@if grep -i error build/layout/magic.log; then echo "layout: Magic reported errors, see build/layout/magic.log"; exit 1; fi
 	@for cell in $(LAYOUT_CELLS); do \
 		test -f build/gds/$$cell.gds || { echo "layout: build/gds/$$cell.gds was not written"; exit 1; }; \

@@ -25,13 +25,21 @@ proc pin {name index layer x0 y0 x1 y1} {
     port make $index
 }
 
-# Place a kit device (sg13_*, rppd, cap_cmim: generated with the given
+# Place a kit device (sg13_*, rppd, cap_cmim, via: generated with the given
 # parameters) or a drawn cell of the project. anchor picks the point that
 # lands on (x, y): the device's own origin, the centre of its bounding box,
 # or its lower left corner. Cells take an orientation (0, 90, 270h, ...).
 proc place {name what x y anchor args} {
-    box values 0 0 0 0
-    if {[string match sg13_* $what] || $what in {rppd rhigh rsil cap_cmim}} {
+    units microns
+    # Generated away from the drawing, except where it is placed by its origin:
+    # a generator given a box on an instance of the same device edits that
+    # instance instead of adding one.
+    if {$anchor eq "origin"} {
+        box values 0 0 0 0
+    } else {
+        box values -1000um -1000um -1000um -1000um
+    }
+    if {[string match sg13_* $what] || $what in {rppd rhigh rsil cap_cmim via}} {
         magic::gencell sg13g2::$what $name {*}$args
     } else {
         set orientation [expr {[llength $args] ? [lindex $args 0] : 0}]
@@ -49,8 +57,8 @@ proc place {name what x y anchor args} {
         }
         centre {
             set size [box values]
-            move to [expr {$x - ([lindex $size 2] - [lindex $size 0]) / 2.0}] \
-                [expr {$y - ([lindex $size 3] - [lindex $size 1]) / 2.0}]
+            move to [expr {$x - ([lindex $size 2] - [lindex $size 0]) / 2.0}]um \
+                [expr {$y - ([lindex $size 3] - [lindex $size 1]) / 2.0}]um
         }
         corner {
             move to ${x}um ${y}um
@@ -65,7 +73,7 @@ proc place {name what x y anchor args} {
 # Via stack centred on (x, y) from metal `from` up to metal `to` (6 is
 # TopMetal1). Every metal of the stack gets its landing pad; with -cut the
 # two end metals are left to the caller's wires.
-proc via {x y from to {ends pads}} {
+proc via {from to x y {ends pads}} {
     # cut half size, then the lower and the upper metal's pad, per level
     set cut   {1 0.1  2 0.1  3 0.1  4 0.1  5 0.31}
     set lower {1 {0.13 0.15} 2 {0.2 0.2} 3 {0.2 0.2} 4 {0.2 0.2} 5 {0.41 0.41}}
@@ -94,5 +102,44 @@ proc unit {name x y reach} {
     set centre_y [expr {$y + 3.1}]
     paint_box metal6 [expr {$centre_x - 0.82}] [expr {$centre_y + 1.9}] \
         [expr {$centre_x + 0.82}] [expr {$centre_y + $reach - 1.9}]
-    via [expr {$x + 5.85}] $centre_y 4 5
+    via 4 5 [expr {$x + 5.85}] $centre_y
+}
+
+# The generator leaves out the poly between a snake's last finger and its end
+# contact (it pops the box before painting it), so that end is open and its
+# contact sits inside the SalBlock. Paint the missing 0.13 um link in the
+# device cell, as the front end has it, and return the end contact relative
+# to the snake's origin.
+proc snake_link {name fingers parent} {
+    select cell $name
+    set device [instance list celldef]
+    load $device
+    box 0 0 0 0
+    findlabel R2
+    set x [lindex [box values] 0]
+    set y [lindex [box values] 1]
+    if {$fingers % 2} {
+        paint_box poly [expr {$x - 0.25}] [expr {$y - 0.28}] [expr {$x + 0.25}] [expr {$y - 0.15}]
+    } else {
+        paint_box poly [expr {$x - 0.25}] [expr {$y + 0.15}] [expr {$x + 0.25}] [expr {$y + 0.28}]
+    }
+    load $parent
+    return [list $x $y]
+}
+
+
+# Magic marks an rppd's tiles while it grows the body's pSD and leaves the marks
+# set, so any later GDS write of the same device drops that pSD. Move each
+# resistor's paint one micron out and back before a write to give it fresh tiles.
+proc refresh_resistors {} {
+    foreach cell [cellname list allcells] {
+        if {[string match rppd_* $cell]} {
+            load $cell
+            select top cell
+            select area
+            move e 1um
+            move w 1um
+            select clear
+        }
+    }
 }
