@@ -92,16 +92,18 @@ proc via {from to x y {ends pads}} {
 # Capacitor unit: a 5 x 5 um cap_cmim with its lower left corner at (x, y),
 # a TopMetal1 strap from its top plate north across the gap to the next
 # unit's plate (reach up, the row pitch), and its bottom-plate contact, a
-# Metal4 to Metal5 via in the plate's east margin. The last unit of a chain
-# takes a reach of 5.3, a stub that still crosses its own plate's margin.
-# The array's Cu and the feedback array's units are both drawn here, so that
-# every unit carries the same fringe.
+# Metal4 to Metal5 via in the plate's east margin. Every unit that is
+# counted is drawn here with a reach of 7.4, the array's Cu and the feedback
+# array's units alike, so that every unit carries the same fringe. Dummies
+# take a reach of 0, no strap.
 proc unit {name x y reach} {
     place $name cap_cmim $x $y corner w 5 l 5 guard 0
     set centre_x [expr {$x + 3.1}]
     set centre_y [expr {$y + 3.1}]
-    paint_box metal6 [expr {$centre_x - 0.82}] [expr {$centre_y + 1.9}] \
-        [expr {$centre_x + 0.82}] [expr {$centre_y + $reach - 1.9}]
+    if {$reach > 0} {
+        paint_box metal6 [expr {$centre_x - 0.82}] [expr {$centre_y + 1.9}] \
+            [expr {$centre_x + 0.82}] [expr {$centre_y + $reach - 1.9}]
+    }
     via 4 5 [expr {$x + 5.85}] $centre_y
 }
 
