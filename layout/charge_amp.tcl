@@ -14,7 +14,7 @@ proc draw_charge_amp {} {
     set switch_x [expr {$ota_right + 0.5}]
     set switch_y 50.9
     set array_x [expr {$ota_right + 5.2}]
-    set array_y [expr {$height - 43.2}]
+    set array_y 39.5
     set width [expr {$array_x + 43.2}]
     place Xboost boost_timing 0 $boost_y corner 270h
     place Xota ota $ota_x 0 corner
@@ -28,8 +28,10 @@ proc draw_charge_amp {} {
     set bst_y 50.805
     set bstb_y 54.805
     set vcm_x [expr {$ota_x + 158.0}]
-    set col_y [expr {$array_y + 21.6}]
-    set array_out_x [expr {$array_x + 14.2}]
+    set col_drop_x [expr {$array_x + 3.1}]
+    set col_drop_y [expr {$array_y + 37.5}]
+    set bar_y $col_drop_y
+    set array_out_x [expr {$array_x + 35.45}]
     set switch_col_x [expr {$switch_x + 1.06}]
     set switch_out_x [expr {$switch_x + 1.57}]
     set switch_rst_y [expr {$switch_y + 1.9}]
@@ -47,14 +49,16 @@ proc draw_charge_amp {} {
     paint_box metal1 $switch_x $array_y [expr {$array_x + 1.0}] [expr {$array_y + 1.0}]
     paint_box metal1 [expr {$switch_x + 2.5}] [expr {$switch_y + 6.9}] [expr {$switch_x + 3.5}] 78.9
 
-    # COL: INN over to the reset switch, down to the array's through line
+    # COL: INN over to the reset switch, then up and over to the array's drop,
+    # which lands by a via on the COL bar
     hline metal2 [expr {$ota_right - 0.4}] [expr {$switch_col_x + 0.15}] $inn_y 0.15
-    vline metal2 $switch_col_x [expr {$switch_y + 7.0}] [expr {$inn_y + 0.15}] 0.15
-    hline metal2 [expr {$switch_col_x - 0.15}] [expr {$array_x + 0.4}] $col_y 0.2
+    vline metal2 $switch_col_x [expr {$switch_y + 7.0}] [expr {$col_drop_y + 0.2}] 0.15
+    hline metal2 [expr {$switch_col_x - 0.15}] [expr {$col_drop_x + 0.2}] $col_drop_y 0.2
 
-    # OUT: straight on under the array, with drops from the array and the switch
+    # OUT: along the foot of the array to the right edge, with drops from the array and the switch
     hline metal2 [expr {$ota_right - 0.4}] $width $out_y 0.3
-    vline metal2 $array_out_x [expr {$out_y - 0.3}] [expr {$array_y + 0.4}] 0.2
+    vline metal3 $array_out_x [expr {$out_y - 0.3}] [expr {$array_y + 0.4}] 0.2
+    via 2 3 $array_out_x $out_y
     vline metal2 $switch_out_x [expr {$out_y - 0.3}] [expr {$switch_y + 0.3}] 0.15
 
     # RST: Metal4 along the VSS rail, then up the gap on Metal3 to the switch's
@@ -100,7 +104,6 @@ proc draw_charge_amp {} {
     pin IBIAS 4 metal3 0 [expr {$ibias_y - 0.15}] 0.4 [expr {$ibias_y + 0.15}]
     pin RST 5 metal2 [expr {$rst_x - 0.15}] 0 [expr {$rst_x + 0.15}] 0.3
     pin TEST 6 metal2 [expr {$test_x - 0.15}] 0 [expr {$test_x + 0.15}] 0.3
-    paint_box metal2 [expr {$width - 0.4}] [expr {$col_y - 0.2}] $width [expr {$col_y + 0.2}]
-    pin COL 7 metal2 [expr {$width - 0.4}] [expr {$col_y - 0.2}] $width [expr {$col_y + 0.2}]
+    pin COL 7 metal6 [expr {$array_x + 17.8}] [expr {$bar_y - 0.82}] [expr {$array_x + 19.6}] [expr {$bar_y + 0.82}]
     pin OUT 8 metal2 [expr {$width - 0.4}] [expr {$out_y - 0.3}] $width [expr {$out_y + 0.3}]
 }

@@ -1,95 +1,91 @@
-# Feedback capacitor Cf: 16 cap_cmim units inside a ring of 20 dummy units
+# Feedback capacitor Cf: 16 units, dummies below and at both sides, COL bar on top
 
 proc feedback_array_active {column row} {
-    expr {$column >= 1 && $column <= 4 && $row >= 1 && $row <= 4}
+    expr {$column >= 1 && $column <= 4 && $row >= 1}
 }
 
 proc draw_feedback_array {} {
     load feedback_array
 
-    # The 1.2 um gap between bottom plates takes COL's TopVia1 at a corner,
-    # and the 2.8 um gap between top plates keeps TopMetal1's 1.64 um spacing.
+    # The 1.2 um gap between bottom plates and the 2.8 um gap between top
+    # plates are those of the column array, so a unit sees the same
+    # neighbours in both.
     set pitch 7.4
-    set gap 1.2
-    set size [expr {5 * $pitch + 6.2}]
+    set columns 6
+    set rows 5
+    set width [expr {($columns - 1) * $pitch + 6.2}]
 
-    # units on a 6 x 6 grid
-    set unit 0
-    set dummy 0
-    for {set row 0} {$row < 6} {incr row} {
-        for {set column 0} {$column < 6} {incr column} {
+    # units: counted ones strapped north to the COL bar, dummies without straps
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
             set x [expr {$column * $pitch}]
             set y [expr {$row * $pitch}]
-                        if {[feedback_array_active $column $row]} {
-                place CF$unit cap_cmim $x $y corner w 5 l 5 guard 0
-                incr unit
+            if {[feedback_array_active $column $row]} {
+                unit CF[expr {($row - 1) * 4 + $column - 1}] $x $y $pitch
             } else {
-                place CD$dummy cap_cmim $x $y corner w 5 l 5 guard 0
-                incr dummy
+                unit CD$column$row $x $y 0
             }
         }
     }
 
-    # plate straps between like neighbours
-    # The COL drop's patch replaces the four straps around it, which would leave
-    # TopMetal1 notches narrower than 1.64 um.
-    set hub {1,2 2,2 1,3 2,3}
-    for {set row 0} {$row < 6} {incr row} {
-        for {set column 0} {$column < 6} {incr column} {
-            set active [feedback_array_active $column $row]
-            set x [expr {$column * $pitch + 3.1}]
-            set y [expr {$row * $pitch + 3.1}]
-            foreach {east north} {1 0 0 1} {
-                set next_column [expr {$column + $east}]
-                set next_row [expr {$row + $north}]
-                if {$next_column > 5 || $next_row > 5} continue
-                if {[feedback_array_active $next_column $next_row] != $active} continue
-                if {"$column,$row" in $hub && "$next_column,$next_row" in $hub} continue
-
-                if {$east} {
-                    set strap [list [expr {$x + 1.9}] [expr {$y - 0.82}] [expr {$x + $pitch - 1.9}] [expr {$y + 0.82}]]
-                } else {
-                    set strap [list [expr {$x - 0.82}] [expr {$y + 1.9}] [expr {$x + 0.82}] [expr {$y + $pitch - 1.9}]]
-                }
-                paint_box m6 {*}$strap
-                paint_box m5 {*}$strap
-
-                # dummy top plate to bottom plate, in the gap outside the MIM
-                if {!$active} {
-                    set via_x [expr {$x + $east * $pitch / 2}]
-                    set via_y [expr {$y + $north * $pitch / 2}]
-                    paint_box via5 [expr {$via_x - 0.31}] [expr {$via_y - 0.31}] [expr {$via_x + 0.31}] [expr {$via_y + 0.31}]
-                }
-            }
+    # Dummy ring, U-shaped: plates joined to their neighbours on TopMetal1 and
+    # Metal5 stacked, with a TopVia1 between, so top and bottom are one net.
+    set ring {}
+    for {set row 0} {$row < $rows - 1} {incr row} {
+        lappend ring [list 0 $row 0 1] [list [expr {$columns - 1}] $row 0 1]
+    }
+    for {set column 0} {$column < $columns - 1} {incr column} {
+        lappend ring [list $column 0 1 0]
+    }
+    foreach link $ring {
+        lassign $link column row east north
+        set x [expr {$column * $pitch + 3.1}]
+        set y [expr {$row * $pitch + 3.1}]
+        if {$east} {
+            set strap [list [expr {$x + 1.9}] [expr {$y - 0.82}] [expr {$x + $pitch - 1.9}] [expr {$y + 0.82}]]
+        } else {
+            set strap [list [expr {$x - 0.82}] [expr {$y + 1.9}] [expr {$x + 0.82}] [expr {$y + $pitch - 1.9}]]
         }
+        paint_box metal6 {*}$strap
+        paint_box metal5 {*}$strap
+        set via_x [expr {$x + $east * $pitch / 2}]
+        set via_y [expr {$y + $north * $pitch / 2}]
+        via 5 6 $via_x $via_y -cut
     }
 
-    # COL drop where the hub's four units meet
-    set x [expr {2 * $pitch - $gap / 2}]
-    set y [expr {3 * $pitch - $gap / 2}]
-    # overlaps each plate corner by 1.2 um, so the joints keep TopMetal1's width
-    paint_box m6 [expr {$x - 2.6}] [expr {$y - 2.6}] [expr {$x + 2.6}] [expr {$y + 2.6}]
-    paint_box via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-    # COL crosses the whole array on Metal2, so the OTA joins it at the left edge
-    # and the column at the right
-    via 2 5 $x $y -cut
-    paint_box m2 0 [expr {$y - 0.2}] $size [expr {$y + 0.2}]
-    pin COL 1 m2 0 [expr {$y - 0.2}] 0.4 [expr {$y + 0.2}]
+    # COL bar across the counted columns' straps, out to a drop above the left dummies
+    set bar_y [expr {($rows - 1) * $pitch + 3.1 + 4.8}]
+    set bar_left 2.28
+    set bar_right [expr {4 * $pitch + 3.1 + 0.82}]
+    paint_box metal6 $bar_left [expr {$bar_y - 0.82}] $bar_right [expr {$bar_y + 0.82}]
+    set drop_x 3.1
+    via 2 6 $drop_x $bar_y
+    pin COL 1 metal2 [expr {$drop_x - 0.2}] [expr {$bar_y - 0.2}] [expr {$drop_x + 0.2}] [expr {$bar_y + 0.2}]
 
-    # OUT drop one pitch lower, on a Metal5 patch across four bottom plate corners,
-    # and out through the bottom edge over the VSS rail
-    set y [expr {2 * $pitch - $gap / 2}]
-    paint_box m5 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
-    via 2 5 $x $y -cut
-    paint_box m2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] [expr {$y + 0.2}]
-    pin OUT 2 m2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.4
+    # OUT on Metal4 under the counted plates: a line along each row's
+    # contacts, a trunk down the right column's contacts, then Metal3 under
+    # the bottom dummies to the lower edge
+    set contact_left [expr {1 * $pitch + 5.85}]
+    set out_x [expr {4 * $pitch + 5.85}]
+    for {set row 1} {$row < $rows} {incr row} {
+        hline metal4 [expr {$contact_left - 0.2}] [expr {$out_x + 0.2}] [expr {$row * $pitch + 3.1}] 0.2
+    }
+    vline metal4 $out_x [expr {$pitch + 2.9}] [expr {($rows - 1) * $pitch + 3.3}] 0.2
+    via 3 4 $out_x [expr {$pitch + 3.1}]
+    vline metal3 $out_x 0 [expr {$pitch + 3.3}] 0.2
+    pin OUT 2 metal3 [expr {$out_x - 0.2}] 0 [expr {$out_x + 0.2}] 0.4
 
-    # VSS rail with a substrate tie, fed from the ring under two corner dummies' plate margins
-    paint_box m1 0 0 $size 1.0
-    paint_box ptap 0.3 0.27 [expr {$size - 0.3}] 0.73
-    paint_box ptapc 0.4 0.42 [expr {$size - 0.4}] 0.58
-    foreach x [list 3.1 [expr {$size - 3.1}]] {
-        via 1 5 $x 0.3 -cut
+    # VSS: rail with a substrate tie under the bottom dummies, their contacts
+    # joined on Metal4 and dropped to the rail at both ends
+    paint_box m1 0 0 $width 1.0
+    paint_box ptap 0.3 0.27 [expr {$width - 0.3}] 0.73
+    paint_box ptapc 0.4 0.42 [expr {$width - 0.4}] 0.58
+    set left 5.85
+    set right [expr {($columns - 1) * $pitch + 5.85}]
+    hline metal4 [expr {$left - 0.2}] [expr {$right + 0.2}] 3.1 0.2
+    foreach x [list $left $right] {
+        vline metal4 $x 0.3 [expr {($rows - 1) * $pitch + 3.3}] 0.2
+        via 1 4 $x 0.5
     }
     pin VSS 3 m1 0 0 1.0 1.0
 }

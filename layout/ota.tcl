@@ -141,17 +141,38 @@ proc draw_ota {} {
         vline metal2 [ota_row_strip $hv_x $hv_pitch $fingers(2) $k] [expr {$bias_y - 0.15}] [expr {$row_y(2) - 4.05}] 0.15
     }
 
-    # OUT: a bus on every row, trunks between them
+    # OUT: a bus on every row of M7, trunks between them. The middle row
+    # carries OUT only over its M7 ends, and the trunks cross it on Metal4
+    # over a VSS shield, so OUT stays off the diode's and the tail's nets.
     foreach k {0 1 3} {
         hline metal2 $row_left($k) $row_right($k) [expr {$row_y($k) + 3.5}] 0.3
     }
     set out_y [expr {$row_y(2) + 3.5}]
-    hline metal2 [expr {$switch_x - 0.15}] $width $out_y 0.3
+    hline metal2 [expr {$switch_x - 0.15}] [expr {[ota_row_strip $hv_x $hv_pitch $fingers(2) 2] + 0.3}] $out_y 0.3
+    hline metal2 [expr {[ota_row_strip $hv_x $hv_pitch $fingers(2) 36] - 0.3}] $width $out_y 0.3
     foreach x {40.0 130.0} {
-        vline metal3 $x [expr {$row_y(0) + 3.3}] [expr {$row_y(3) + 3.7}] 0.2
-        foreach k {0 1 2 3} {
-            via 2 3 $x [expr {$row_y($k) + 3.5}]
+        vline metal4 $x [expr {$row_y(0) + 3.3}] [expr {$row_y(3) + 3.7}] 0.2
+        foreach k {0 1 3} {
+            via 2 4 $x [expr {$row_y($k) + 3.5}]
         }
+        vline metal3 $x $tap_y(2) $tap_y(3) 0.5
+        via 1 3 $x $tap_y(2)
+        via 1 3 $x $tap_y(3)
+    }
+    # VSS on Metal2 along the middle row's lower tap, between the OUT bus
+    # below and the diode's gate line above
+    hline metal2 [expr {$row_left(1) - 0.5}] [expr {$row_right(1) + 0.5}] $tap_y(2) 0.15
+    foreach x [list $row_left(1) $row_right(1)] {
+        via 1 2 $x $tap_y(2)
+    }
+
+    # the middle row's ends up to the top row's bus and along it to the trunks
+    foreach k {2 36} x {40.0 130.0} {
+        set riser_x [ota_row_strip $hv_x $hv_pitch $fingers(2) $k]
+        set top_y [expr {$row_y(3) + 3.5}]
+        via 2 4 $riser_x $out_y
+        vline metal4 $riser_x [expr {$out_y - 0.2}] [expr {$top_y + 0.2}] 0.2
+        hline metal4 [expr {min($riser_x, $x) - 0.2}] [expr {max($riser_x, $x) + 0.2}] $top_y 0.2
     }
 
     # TAIL: M5 drains, up to the pair
@@ -271,15 +292,13 @@ proc draw_ota {} {
     vline metal3 $n1_left [expr {$lower_y - 5.395}] [expr {$upper_y - 4.995}] 0.15
     vline metal3 $n1_right [expr {$lower_y - 5.395}] $upper_y 0.15
 
-    # OUT from M6's drains down to the hv rows
+    # OUT from M6's drains down to the top hv row
     foreach y [list $lower_y $upper_y] {
         hline metal2 67.2 118.2 [expr {$y + 2.0}] 0.3
     }
     foreach x {67.5 106.0} {
-        vline metal3 $x [expr {$row_y(0) + 3.3}] [expr {$upper_y + 2.2}] 0.2
-        foreach k {0 1 2 3} {
-            via 2 3 $x [expr {$row_y($k) + 3.5}]
-        }
+        vline metal3 $x [expr {$row_y(3) + 3.3}] [expr {$upper_y + 2.2}] 0.2
+        via 2 3 $x [expr {$row_y(3) + 3.5}]
         via 2 3 $x [expr {$lower_y + 2.0}]
         via 2 3 $x [expr {$upper_y + 2.0}]
     }
