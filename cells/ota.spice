@@ -37,8 +37,12 @@ XM7 OUT SINK VSS VSS sg13_hv_nmos w=800u l=4u ng=80 as=155p ad=152p ps=851u pd=8
 * needs about 3 us to settle within 1 mV.
 XRSINK IBIAS SINK VSS rppd w=0.5u l=120u
 
-* Miller capacitor, 0.65 pF, bottom plate on OUT
-XCC N1 OUT cap_cmim w=20.8u l=20.8u
+* Miller capacitor, 0.5 pF, bottom plate towards OUT through the nulling resistor
+XCC N1 NZ cap_cmim w=18.2u l=18.2u
+* About 1 kOhm, three times 1/gm2: the zero moves into the left half-plane near the second
+* pole, which buys the margin that a 0.5 pF Cc loses. The 16-count step then settles in 22.2
+* to 24.4 ns on the schematic against 21.2 to 27.0 ns with 0.65 pF and no resistor.
+XRZ NZ OUT VSS rppd w=2u l=7.4u
 
 * Boost capacitor, 1.2 pF, switched on OUT's side. Open, its plate CBX floats near OUT's
 * reset level and moves only with N1, so it stays well inside the rails at every count and
