@@ -5,8 +5,8 @@
 * L = 1.5 um: the lv NMOS reaches only gm/gds of 19 near its knee, and longer L buys 0.5 dB
 XM1 MIR INN TAIL VSS sg13_lv_nmos w=15u l=1.5u ng=2 as=2.85p ad=2.85p ps=15.76u pd=15.76u
 XM2 N1 INP TAIL VSS sg13_lv_nmos w=15u l=1.5u ng=2 as=2.85p ad=2.85p ps=15.76u pd=15.76u
-* off dummies at the ends of the pair's row, both sides on MIR
-XMD1 MIR VSS MIR VSS sg13_lv_nmos w=15u l=1.5u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+* two off dummies at each end of the pair's row, both sides on MIR
+XMD1 MIR VSS MIR VSS sg13_lv_nmos w=30u l=1.5u ng=4 as=5.1p ad=5.7p ps=31.36u pd=31.52u
 
 * mirror load at 0.15 uA/sq: low enough a Vsg to leave M1 50 mV of headroom at slow_hot,
 * and L = 0.5 um keeps its pole near 1e9 rad/s
@@ -36,6 +36,25 @@ XM7 OUT SINK VSS VSS sg13_hv_nmos w=800u l=4u ng=80 as=155p ad=152p ps=851u pd=8
 * that feeds the tail hardly moves. No DC current flows in RSINK, but after power-up the sink
 * needs about 3 us to settle within 1 mV.
 XRSINK IBIAS SINK VSS rppd w=0.5u l=120u
+
+* Supply-tied dummies at the ends of each hv row and each M6 row. LVS drops them as shorted,
+* so they are listed for the record and carry no current.
+XMDH0 VSS VSS VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMDH1 VSS VSS VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMDH2 VSS VSS VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMDH3 VSS VSS VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMDH4 VSS VSS VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMDH5 VSS VSS VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMDH6 VSS VSS VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMDH7 VSS VSS VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMDH8 VSS VSS VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMDH9 VSS VSS VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMDH10 VSS VSS VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMDH11 VSS VSS VSS VSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMDP0 VDD VDD VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMDP1 VDD VDD VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMDP2 VDD VDD VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMDP3 VDD VDD VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * Miller capacitor, 0.5 pF, bottom plate towards OUT through the nulling resistor
 XCC N1 NZ cap_cmim w=18.2u l=18.2u

@@ -22,12 +22,13 @@ proc draw_charge_amp {} {
     place Xcf feedback_array $array_x $array_y corner
 
     # Leaf pins in charge_amp's frame
-    set inn_y 64.54
+    set inn_y 65.9
+    set inp_y 66.6
     set out_y 33.625
     set ibias_y 24.3
     set bst_y 50.805
     set bstb_y 54.805
-    set vcm_x [expr {$ota_x + 158.0}]
+    set vcm_x [expr {$ota_right + 0.3}]
     set col_drop_x [expr {$array_x + 3.1}]
     set col_drop_y [expr {$array_y + 37.5}]
     set bar_y $col_drop_y
@@ -54,6 +55,11 @@ proc draw_charge_amp {} {
     hline metal2 [expr {$ota_right - 0.4}] [expr {$switch_col_x + 0.15}] $inn_y 0.15
     vline metal2 $switch_col_x [expr {$switch_y + 7.0}] [expr {$col_drop_y + 0.2}] 0.15
     hline metal2 [expr {$switch_col_x - 0.15}] [expr {$col_drop_x + 0.2}] $col_drop_y 0.2
+
+    # VCM: INP up the gap beside COL's riser to the top edge
+    hline metal2 [expr {$ota_right - 0.4}] [expr {$vcm_x + 0.2}] $inp_y 0.15
+    via 2 3 $vcm_x $inp_y
+    vline metal3 $vcm_x [expr {$inp_y - 0.2}] $height 0.15
 
     # OUT: along the foot of the array to the right edge, with drops from the array and the switch
     hline metal2 [expr {$ota_right - 0.4}] $width $out_y 0.3
@@ -99,8 +105,7 @@ proc draw_charge_amp {} {
     # Ports, in the schematic's order
     pin VDD 1 metal1 0 78.9 1.0 $height
     pin VSS 2 metal1 0 0 1.0 1.0
-    paint_box metal2 [expr {$vcm_x - 0.15}] 0 [expr {$vcm_x + 0.15}] 0.3
-    pin VCM 3 metal2 [expr {$vcm_x - 0.15}] 0 [expr {$vcm_x + 0.15}] 0.3
+    pin VCM 3 metal3 [expr {$vcm_x - 0.15}] [expr {$height - 0.3}] [expr {$vcm_x + 0.15}] $height
     pin IBIAS 4 metal3 0 [expr {$ibias_y - 0.15}] 0.4 [expr {$ibias_y + 0.15}]
     pin RST 5 metal2 [expr {$rst_x - 0.15}] 0 [expr {$rst_x + 0.15}] 0.3
     pin TEST 6 metal2 [expr {$test_x - 0.15}] 0 [expr {$test_x + 0.15}] 0.3

@@ -200,53 +200,56 @@ proc draw_ota {} {
     vline metal2 $end_x(1) $end_y [expr {$bias_y + 0.15}] 0.15
     hline metal2 0 [expr {$end_x(1) + 0.15}] $tap_y(2) 0.15
 
-    # Input pair: dummy A B B A dummy, tails shared, in a closed VSS ring
-    place PAIR sg13_lv_nmos $pair_x $pair_y origin w 7.5 l 1.5 nf 6 topc 1 botc 1 \
+    # Input pair: two dummies, A B B A, two dummies, tails shared, in a closed
+    # VSS ring. Both inputs leave from the top contacts to the right edge on
+    # Metal2. A's two gates are bridged on Metal4 over B's riser.
+    place PAIR sg13_lv_nmos $pair_x $pair_y origin w 7.5 l 1.5 nf 8 topc 1 botc 1 \
         conn_gates 0 viasrc 0 viadrn 0 viagate 0
-    for {set k 0} {$k < 6} {incr k} {
-        set gate($k) [ota_row_gate $pair_x $pair_pitch 6 $k]
+    for {set k 0} {$k < 8} {incr k} {
+        set gate($k) [ota_row_gate $pair_x $pair_pitch 8 $k]
     }
-    for {set k 0} {$k <= 6} {incr k} {
-        set strip($k) [ota_row_strip $pair_x $pair_pitch 6 $k]
+    for {set k 0} {$k <= 8} {incr k} {
+        set strip($k) [ota_row_strip $pair_x $pair_pitch 8 $k]
     }
-    foreach k {0 5} {
-        paint_box metal1 [expr {$gate($k) - 0.73}] [expr {$pair_y + 3.89}] [expr {$gate($k) + 0.73}] [expr {$pair_y + 4.6}]
-        paint_box metal1 [expr {$gate($k) - 0.73}] [expr {$pair_y - 4.6}] [expr {$gate($k) + 0.73}] [expr {$pair_y - 3.89}]
+    foreach {first last} {0 1 6 7} {
+        paint_box metal1 [expr {$gate($first) - 0.73}] [expr {$pair_y + 3.89}] [expr {$gate($last) + 0.73}] [expr {$pair_y + 4.6}]
+        paint_box metal1 [expr {$gate($first) - 0.73}] [expr {$pair_y - 4.6}] [expr {$gate($last) + 0.73}] [expr {$pair_y - 3.89}]
     }
-    # INN on the top contacts of A, out to the right edge on Metal2
-    set inn_y [expr {$pair_y + 4.04}]
-    foreach k {1 4} {
+    set contact_y [expr {$pair_y + 4.04}]
+    set inn_y [expr {$pair_y + 5.4}]
+    set inp_y [expr {$pair_y + 6.1}]
+    # INN on A
+    foreach k {2 5} {
         paint_box metal1 [expr {$gate($k) - 0.73}] [expr {$pair_y + 3.89}] [expr {$gate($k) + 0.73}] [expr {$pair_y + 4.19}]
-        via 1 2 $gate($k) $inn_y
+        via 1 2 $gate($k) $contact_y
+        vline metal2 $gate($k) [expr {$contact_y - 0.15}] [expr {$inn_y + 0.15}] 0.15
+        via 2 4 $gate($k) $inn_y
     }
-    hline metal2 [expr {$gate(1) - 0.15}] $width $inn_y 0.15
-    # INP on the bottom contacts of B, down to the bottom edge on Metal3
-    set inp_y [expr {$pair_y - 4.04}]
-    paint_box metal1 [expr {$gate(2) - 0.73}] [expr {$pair_y - 4.19}] [expr {$gate(3) + 0.73}] [expr {$pair_y - 3.89}]
-    via 1 2 $pair_x $inp_y
-    vline metal2 $pair_x [expr {$pair_y - 4.8}] $inp_y 0.15
-    via 2 3 $pair_x [expr {$pair_y - 4.6}]
-    vline metal3 $pair_x 0.45 [expr {$pair_y - 4.6}] 0.15
-    via 2 3 $pair_x 0.45
-    vline metal2 $pair_x 0 0.45 0.15
+    hline metal4 [expr {$gate(2) - 0.2}] [expr {$gate(5) + 0.2}] $inn_y 0.2
+    hline metal2 [expr {$gate(5) - 0.15}] $width $inn_y 0.15
+    # INP on B
+    paint_box metal1 [expr {$gate(3) - 0.73}] [expr {$pair_y + 3.89}] [expr {$gate(4) + 0.73}] [expr {$pair_y + 4.19}]
+    via 1 2 $pair_x $contact_y
+    vline metal2 $pair_x [expr {$contact_y - 0.15}] [expr {$inp_y + 0.15}] 0.15
+    hline metal2 [expr {$pair_x - 0.15}] $width $inp_y 0.15
     # MIR, TAIL and N1 buses across the strips
-    hline metal2 [expr {$strip(0) - 0.15}] [expr {$strip(6) + 0.15}] [expr {$pair_y + 0.5}] 0.2
-    foreach k {0 1 5 6} {
+    hline metal2 [expr {$strip(0) - 0.15}] [expr {$strip(8) + 0.15}] [expr {$pair_y + 0.5}] 0.2
+    foreach k {0 1 2 6 7 8} {
         via 1 2 $strip($k) [expr {$pair_y + 0.5}]
     }
-    hline metal2 [expr {$strip(2) - 0.15}] [expr {$strip(4) + 0.15}] [expr {$pair_y - 1.5}] 0.2
-    foreach k {2 4} {
+    hline metal2 [expr {$strip(3) - 0.15}] [expr {$strip(5) + 0.15}] [expr {$pair_y - 1.5}] 0.2
+    foreach k {3 5} {
         via 1 2 $strip($k) [expr {$pair_y - 1.5}]
     }
-    via 1 2 $strip(3) [expr {$pair_y + 2.0}]
-    via 2 3 $strip(3) [expr {$pair_y + 2.0}]
+    via 1 2 $strip(4) [expr {$pair_y + 2.0}]
+    via 2 3 $strip(4) [expr {$pair_y + 2.0}]
     via 2 3 $tail_x [expr {$pair_y - 1.5}]
     vline metal3 $tail_x $tail_y [expr {$pair_y - 1.5}] 0.15
-    set mir_x $strip(5)
+    set mir_x $strip(6)
     via 2 3 $mir_x [expr {$pair_y + 0.5}]
     # ring
-    set ring_x0 [expr {$pair_x - 6.64}]
-    set ring_x1 [expr {$pair_x + 6.64}]
+    set ring_x0 [expr {$pair_x - 8.52}]
+    set ring_x1 [expr {$pair_x + 8.52}]
     set ring_y0 [expr {$pair_y - 4.75}]
     set ring_y1 [expr {$pair_y + 4.75}]
     foreach y [list $ring_y0 $ring_y1] {
@@ -256,8 +259,7 @@ proc draw_ota {} {
         tap psc psd [expr {$x - 0.18}] [expr {$ring_y0 - 0.18}] [expr {$x + 0.18}] [expr {$ring_y1 + 0.18}]
     }
     # VSS strap down the right pocket to the middle row's top tap
-    hline metal1 $ring_x1 166.3 $ring_y0 0.18
-    paint_box metal1 165.8 $tap_y(3) 166.3 $ring_y0
+    paint_box metal1 [expr {$ring_x1 - 0.18}] $tap_y(3) [expr {$ring_x1 + 0.32}] $ring_y0
 
     # PMOS: M6 in two rows and the mirror beside the upper one, all in one
     # well, with tap rows at 56.1, 67.75 and 79.4, the last under the VDD rail
@@ -418,7 +420,7 @@ proc draw_ota {} {
     pin VDD 1 metal1 0 78.9 1.0 $height
     pin VSS 2 metal1 0 0 1.0 1.0
     pin INN 3 metal2 [expr {$width - 0.4}] [expr {$inn_y - 0.15}] $width [expr {$inn_y + 0.15}]
-    pin INP 4 metal2 [expr {$pair_x - 0.15}] 0 [expr {$pair_x + 0.15}] 0.3
+    pin INP 4 metal2 [expr {$width - 0.4}] [expr {$inp_y - 0.15}] $width [expr {$inp_y + 0.15}]
     pin OUT 5 metal2 [expr {$width - 0.4}] [expr {$out_y - 0.3}] $width [expr {$out_y + 0.3}]
     pin IBIAS 6 metal2 0 [expr {$tap_y(2) - 0.15}] 0.4 [expr {$tap_y(2) + 0.15}]
     pin BST 7 metal2 0 [expr {$bst_y - 0.15}] 0.4 [expr {$bst_y + 0.15}]
