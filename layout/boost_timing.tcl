@@ -25,8 +25,9 @@ proc boost_timing_m2_riser {x y0 y1} {
 proc draw_boost_timing {} {
     load boost_timing
     units microns
-    # Height from the 11.2 um MIM bottom plate, width from the resistor and six columns
-    set width 16.6
+    # Height from the 11.2 um MIM bottom plate, width from the resistor, six
+    # columns and the antenna diode
+    set width 18.6
     set height 11.8
 
     # Rails and taps
@@ -109,6 +110,17 @@ proc draw_boost_timing {} {
     place RCDOWN via 8.7 2.8 centre metalbot metal1 metaltop metal3
     boost_timing_track metal1 8.55 9.35 2.8
     boost_timing_gate_tap 9.2 2.8
+
+    # Antenna diode on RC at the right end: the cap's top plate is on
+    # TopMetal1 and RC reaches only the gates of MBN and MBP, 510 times their
+    # area, so the plate would charge the gates while TopMetal1 is etched.
+    set diode_x 17.8
+    set diode_y 2.2
+    place DANT dantenna $diode_x $diode_y origin w 0.48 l 0.48
+    boost_timing_track metal3 8.7 [expr {$diode_x + 0.15}] 2.8
+    vline metal3 $diode_x $diode_y 2.93 0.15
+    via 2 3 $diode_x $diode_y
+    paint_box metal1 [expr {$diode_x - 0.3}] 0.9 [expr {$diode_x + 0.3}] [expr {$diode_y - 0.52}]
 
     # cap_cmim over the logic; bottom plate to VSS in its margin
     place C0 cap_cmim 7.5 5.85 centre w 10 l 10 guard 0

@@ -89,7 +89,7 @@ proc draw_charge_amp {} {
     via 1 2 $test_x [expr {$boost_y - 0.2}]
 
     # BST and BSTB up the left column to the OTA's boost switches
-    set top [expr {$boost_y + 16.6}]
+    set top [expr {$boost_y + 18.6}]
     foreach x [list $bstb_x $bst_x] y [list $bstb_y $bst_y] {
         vline metal1 $x [expr {$top - 0.3}] [expr {$top + 0.95}] 0.13
         via 1 2 $x [expr {$top + 0.8}]

@@ -25,7 +25,7 @@ proc pin {name index layer x0 y0 x1 y1} {
     port make $index
 }
 
-# Place a kit device (sg13_*, rppd, cap_cmim, via: generated with the given
+# Place a kit device (sg13_*, rppd, cap_cmim, via, dantenna: generated with the given
 # parameters) or a drawn cell of the project. anchor picks the point that
 # lands on (x, y): the device's own origin, the centre of its bounding box,
 # or its lower left corner. Cells take an orientation (0, 90, 270h, ...).
@@ -39,7 +39,7 @@ proc place {name what x y anchor args} {
     } else {
         box values -1000um -1000um -1000um -1000um
     }
-    if {[string match sg13_* $what] || $what in {rppd rhigh rsil cap_cmim via}} {
+    if {[string match sg13_* $what] || $what in {rppd rhigh rsil cap_cmim via dantenna}} {
         magic::gencell sg13g2::$what $name {*}$args
     } else {
         set orientation [expr {[llength $args] ? [lindex $args 0] : 0}]
