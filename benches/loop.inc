@@ -45,11 +45,11 @@ VTEST tests 0 {test_level}
 RTEST tests testin 200
 
 * wires that join the leaves, from the drawn charge_amp's extraction less its leaves' own
-XJCOL col 0 cparasitic c=1f
-XJOUT out 0 cparasitic c=6.4f
-XJBST bst 0 cparasitic c=1.9f
-XJBSTB bstb 0 cparasitic c=2.3f
-XJBOOST bst bstb cparasitic c=5f
+XJCOL col 0 cparasitic c=2.4f
+XJOUT out 0 cparasitic c=6.5f
+XJBST bst 0 cparasitic c=1.8f
+XJBSTB bstb 0 cparasitic c=2.2f
+XJBOOST bst bstb cparasitic c=4.7f
 XJRST rstin 0 cparasitic c=17.5f
 
 * wiring between the column's blocks, as in the column

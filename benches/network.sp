@@ -42,8 +42,8 @@ Xrst vdd 0 low col out reset_switch
 Xboost vdd 0 low low bst bstb boost_timing
 
 * wires that join the leaves, as in the loop benches, and COL's wiring between the blocks
-XJCOL col 0 cparasitic c=1f
-XJOUT out 0 cparasitic c=6.4f
+XJCOL col 0 cparasitic c=2.4f
+XJOUT out 0 cparasitic c=6.5f
 XW0 col 0 cparasitic c=5f
 
 .ic v(xarray.x0.q)={vdd} v(xarray.x0.qb)=0
