@@ -164,7 +164,35 @@ attempts were run on the schematic's settle decks, each at all four corners unle
 The settling time jumps wherever the ringing crosses the 0.25 LSB band, so Cc alone cannot
 bring every corner under 25 ns. A nulling resistor in series with Cc would buy the margin
 that a smaller Cc loses, at the cost of a new device and another look at the three loops.
-Cc stays at 0.65 pF and the row stays missed.
+Cc stayed at 0.65 pF and the row stayed missed through the first drawn core.
+
+A fourth attempt put an rppd in series with Cc before the OTA was redrawn. It was run on the
+schematic (``signoff sim --schematic``) at the four corners with the settle, loop_compute,
+loop_test and loop_reset benches, and the column bench at typical for the supply row:
+
+============================  ============  ============  ============  ============
+Figure, worst corner          0.65 pF, none 0.65 pF, 0.6k 0.5 pF, 1 kOhm 0.45 pF, 1k
+============================  ============  ============  ============  ============
+Settling (ns)                 27.0 sh       28.6 sh       24.4 sc       28.4 sh
+Compute margin (deg)          67.7 fc       69.4 fc       66.0 fc       not run
+Test margin (deg)             73.8 fc       not run       73.3 fc       72.9 fc
+Reset margin (deg)            60.7 fc       not run       60.1 fc       59.5 fc
+Settle tail (LSB)             0.0059 sh     0.0005 fc     0.0065 sh     0.0124 sh
+Supply, typical (uA)          272.2         not run       272.2         not run
+============================  ============  ============  ============  ============
+
+(sh slow_hot, sc slow_cold, fc fast_cold; the 0.6 kOhm run covered slow_hot and fast_cold
+only.) About 1 kOhm, three times 1/gm2, moves the zero into the left half-plane near the
+second pole, so Cc can drop to 0.5 pF and the crossover rises without losing margin. The
+falling edge at slow_hot went from 27.0 to 22.2 ns, and the worst edge is now the rising one at
+slow_cold, 24.4 ns. At 0.45 pF the rising edge rings out of the band again. The resistor
+carries no DC current, and the supply row read 272.2 uA with and without it. The schematic's loop_compute bench
+at slow_hot found a false operating point at OUT = 0.25 V (OUT at 1.08 V) with and without
+the resistor, so that corner's margin is from the 0.55 and 0.85 V levels there; the drawn
+leaves do not show it.
+
+Fix: Cc = 0.5 pF with RZ, an rppd of 2 by 7.4 um (about 1 kOhm), drawn beside Cc. The OTA
+was then redrawn once with it.
 
 Offset sample lost its operating point after extraction
 -------------------------------------------------------
