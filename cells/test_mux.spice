@@ -42,13 +42,4 @@ XMWELLN MID TEST WELL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 XMWELLP MID TEST_B WELL WELL sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMWELLUP VDD TEST WELL VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* Well to substrate, about 10 x 8 um around the three PMOS devices. The kit's n+ junction
-* model stands in for the well's, which it has no plain model of; its larger capacitance and
-* leakage per area err on the safe side.
-XDWELL VSS WELL dantenna l=10u w=8u
-
-* estimated wire loads: MID from the resistor's head to the gate, and the well switch's net
-XWMID MID VSS cparasitic c=2f
-XWWELL WELL VSS cparasitic c=1f
-
 .ends test_mux
