@@ -42,4 +42,10 @@ XMWELLN MID TEST WELL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 XMWELLP MID TEST_B WELL WELL sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMWELLUP VDD TEST WELL VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* The switched well's junction to the substrate is left out, because LVS has no drawn device to
+* match it with and Magic extracts neither the junction nor its capacitance. It stays reverse
+* biased in both modes, and its current returns through MID or VDD, never through PAD. With a
+* dantenna in its place and the earlier wire estimates, the slow_hot TEST edge figures moved by
+* under 0.1 ns and 2 mV.
+
 .ends test_mux
