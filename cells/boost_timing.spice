@@ -8,8 +8,9 @@ XMAP RB RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * at slow_cold, and rppd moves only 10 %
 XR0 RB RC VSS rppd w=0.5u l=40u
 XC0 RC VSS cap_cmim w=10u l=10u
-* antenna diode: RC's only gates are MBN and MBP, under the cap's TopMetal1 plate
-XDANT VSS RC dantenna w=0.48u l=0.48u
+* Antenna gate: RC's only other gates are MBN and MBP, under the cap's TopMetal1 plate. A
+* kit diode stalled the transients, so this gate adds the area; about 4 fF beside C0's 150 fF.
+XMANT VSS RC VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * RSTD falls when RC crosses the threshold
 XMBN RSTD RC VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -26,7 +26,7 @@ proc draw_boost_timing {} {
     load boost_timing
     units microns
     # Height from the 11.2 um MIM bottom plate, width from the resistor, six
-    # columns and the antenna diode
+    # columns and the antenna gate
     set width 18.6
     set height 11.8
 
@@ -111,16 +111,18 @@ proc draw_boost_timing {} {
     boost_timing_track metal1 8.55 9.35 2.8
     boost_timing_gate_tap 9.2 2.8
 
-    # Antenna diode on RC at the right end: the cap's top plate is on
-    # TopMetal1 and RC reaches only the gates of MBN and MBP, 510 times their
-    # area, so the plate would charge the gates while TopMetal1 is etched.
-    set diode_x 17.8
-    set diode_y 2.2
-    place DANT dantenna $diode_x $diode_y origin w 0.48 l 0.48
-    boost_timing_track metal3 8.7 [expr {$diode_x + 0.15}] 2.8
-    vline metal3 $diode_x $diode_y 2.93 0.15
-    via 2 3 $diode_x $diode_y
-    paint_box metal1 [expr {$diode_x - 0.3}] 0.9 [expr {$diode_x + 0.3}] [expr {$diode_y - 0.52}]
+    # Antenna gate on RC at the right end: the cap's top plate is on
+    # TopMetal1 and RC reached only the gates of MBN and MBP, 510 times their
+    # area, so the plate would charge those gates while TopMetal1 is etched.
+    # A kit diode there stalled every transient, so a MOS gate on VSS adds
+    # the area instead.
+    set antenna_x 17.8
+    set antenna_y 2.2
+    place MANT sg13_lv_nmos $antenna_x $antenna_y origin w 1 l 0.5 nf 1 topc 1 botc 0 \
+        viasrc 0 viadrn 0 viagate 0
+    boost_timing_track metal3 8.7 [expr {$antenna_x + 0.2}] 2.8
+    via 1 3 $antenna_x 2.95
+    paint_box metal1 [expr {$antenna_x - 0.57}] 0.9 [expr {$antenna_x + 0.57}] 1.8
 
     # cap_cmim over the logic; bottom plate to VSS in its margin
     place C0 cap_cmim 7.5 5.85 centre w 10 l 10 guard 0
