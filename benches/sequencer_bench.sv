@@ -19,6 +19,10 @@ module sequencer_bench;
     // Clock counts
     localparam int RESET_CLOCKS = 4;
     localparam int WRITE_PULSE_CLOCKS = 2;
+
+    // The column's reset lasts 20 ns of its 100 ns cycle, and X moves only inside the
+    // low part of RST, a clock clear of either edge.
+    localparam int COLUMN_RESET_CLOCKS = 2;
     localparam int TAIL_CLOCKS = 20;
     localparam int TIME_LIMIT_CLOCKS = 2000;
 
@@ -105,6 +109,7 @@ module sequencer_bench;
     int window_peak;
     int window_strobes;
     int stable_clocks = 0;
+    int reset_clocks = 0;
     int strobes = 0;
     bit strobe_misplaced;
 
@@ -149,6 +154,29 @@ module sequencer_bench;
                     written[row] = 1'b1;
             end
         end
+
+        // column timing: weights written with RST high and X low, and DIN, RST and X held
+        // from the clock before each word-line pulse to the clock after it
+        if (word_line !== '0 || last_word_line !== '0) begin
+            if (reset_column !== 1'b1 || last_reset_column !== 1'b1)
+                fail($sformatf("word lines %b with reset_column at %b, a clock before at %b",
+                               word_line, reset_column, last_reset_column));
+            if (activation !== '0 || last_activation !== '0)
+                fail($sformatf("word lines %b with activations %b", word_line, activation));
+            if (data_in !== last_data_in)
+                fail($sformatf("DIN moved to %b on an edge of word lines %b, before them %b",
+                               data_in, word_line, last_word_line));
+        end
+
+        // column timing: reset length, and X a clock inside the low part of RST
+        if (reset_column === 1'b1)
+            reset_clocks = last_reset_column === 1'b1 ? reset_clocks + 1 : 1;
+        if (reset_column === 1'b0 && last_reset_column === 1'b1 && reset_clocks < COLUMN_RESET_CLOCKS)
+            fail($sformatf("reset_column high %0d clocks, at least %0d needed", reset_clocks, COLUMN_RESET_CLOCKS));
+        if (activation !== '0 && last_activation === '0 && last_reset_column !== 1'b0)
+            fail($sformatf("activations %b rose on the edge that released reset_column", activation));
+        if (reset_column === 1'b1 && last_reset_column === 1'b0 && last_activation !== '0)
+            fail($sformatf("reset_column rose on the edge that dropped activations %b", last_activation));
 
         // activations against reset_column
         changed = activation !== last_activation || reset_column !== last_reset_column;

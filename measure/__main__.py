@@ -58,18 +58,25 @@ def measure(arguments):
 
 
 def print_levels(table):
+    """Each corner's worst difference; the number of corners beyond the bound."""
+    beyond = 0
     for corner, differences in table.items():
         worst = max(range(len(differences)), key=lambda count: abs(differences[count]))
-        verdict = "within" if abs(differences[worst]) <= levels.AGREEMENT_LSB else "beyond"
+        within = abs(differences[worst]) <= levels.AGREEMENT_LSB
+        beyond += not within
         print(f"{corner}: tester - column at most {differences[worst]:+.4f} LSB at count {worst}, "
-              f"{verdict} {levels.AGREEMENT_LSB} LSB")
+              f"{'within' if within else 'beyond'} {levels.AGREEMENT_LSB} LSB")
+    return beyond
 
 
 def main(argv=None):
     try:
         arguments = parser().parse_args(argv)
         if arguments.command == "levels":
-            print_levels(levels.compare_run(arguments.run, arguments.lsb))
+            beyond = print_levels(levels.compare_run(arguments.run, arguments.lsb))
+            if beyond:
+                print(f"measure: {beyond} corner(s) with a level beyond {levels.AGREEMENT_LSB} LSB", file=sys.stderr)
+                return 1
             return 0
         results = measure(arguments)
     except MeasureError as error:

@@ -50,21 +50,31 @@ def step_per_count(unit_fc, feedback_fc, swing_v):
 
 def loop_gain(gain_db, feedback_ff, col_total_ff):
     """T0 = beta A0, with beta = Cf over COL's total capacitance with OUT held."""
+    return 10 ** (gain_db / 20) * feedback_factor(feedback_ff, col_total_ff)
+
+
+def feedback_factor(feedback_ff, col_total_ff):
     if not 0 < feedback_ff < col_total_ff:
         raise MeasureError(f"Cf of {feedback_ff:g} fF does not lie between 0 and COL's total of {col_total_ff:g} fF")
-    return 10 ** (gain_db / 20) * feedback_ff / col_total_ff
+    return feedback_ff / col_total_ff
+
+
+def two_pole_loop(crossover_hz, margin_deg):
+    """Gain K (rad/s) and second pole p2 (rad/s) of T(s) = K/(s (1 + s/p2)) with the given
+    crossover and phase margin: p2 = wc tan(PM), and K from |T(j wc)| = 1."""
+    if crossover_hz <= 0 or not 0 < margin_deg < 90:
+        raise MeasureError(f"crossover {crossover_hz:g} Hz and margin {margin_deg:g} deg give no two-pole loop")
+    crossover = 2 * math.pi * crossover_hz
+    second_pole = crossover * math.tan(math.radians(margin_deg))
+    return crossover * math.hypot(1, crossover / second_pole), second_pole
 
 
 def settling_constant(crossover_hz, margin_deg):
     """Slowest closed-loop time constant of a loop with one pole at DC and a second pole p2.
 
-    With T(s) = K/(s (1 + s/p2)), the closed loop has s^2 + p2 s + K p2 = 0. p2 follows from
-    the phase margin, p2 = wc tan(PM), and K from |T(j wc)| = 1. Complex poles decay at p2/2."""
-    if crossover_hz <= 0 or not 0 < margin_deg < 90:
-        raise MeasureError(f"crossover {crossover_hz:g} Hz and margin {margin_deg:g} deg give no two-pole loop")
-    crossover = 2 * math.pi * crossover_hz
-    second_pole = crossover * math.tan(math.radians(margin_deg))
-    gain = crossover * math.hypot(1, crossover / second_pole)
+    With T(s) = K/(s (1 + s/p2)), the closed loop has s^2 + p2 s + K p2 = 0. Complex poles
+    decay at p2/2."""
+    gain, second_pole = two_pole_loop(crossover_hz, margin_deg)
     discriminant = second_pole ** 2 - 4 * gain * second_pole
     if discriminant < 0:
         slowest = second_pole / 2
@@ -73,33 +83,165 @@ def settling_constant(crossover_hz, margin_deg):
     return 1 / slowest
 
 
-def parameters(network, gain, loop, offset):
-    """The model's four parameters from the figures of the network, gain, loop and offset runs."""
+def level_key(level):
+    """0.25 V -> '025', as the parameter names carry the OUT level."""
+    return f"{round(level * 100):03d}"
+
+
+# The OUT levels of the gain bench and of the compute and test loops, and the reset loop's one
+LEVELS = (0.25, 0.55, 0.85)
+RESET_LEVELS = (0.85,)
+LOOP_MODES = {"compute": LEVELS, "test": LEVELS, "reset": RESET_LEVELS}
+
+# The tester's pad load, as in the tester bench
+PAD_PF = 5.0
+
+
+def parameters(network, gain, loops, offset, mux_ron, slew):
+    """The model's parameters from the network, gain, loop, offset, mux and settle runs.
+
+    loops holds each mode's {level: (crossover, margin)}, mux_ron the mux's on-resistance at
+    LEVELS in Ohm, and slew the compute-mode slopes of OUT in V/ns ('fall' and 'rise')."""
     step_v, feedback_ff = step_per_count(network["unit_fc"], network["feedback_fc"], network["swing_v"])
-    loops = loop_gain(gain["gain_055_db"], feedback_ff, network["col_total_ff"])
-    settling = max(settling_constant(crossover, margin) for crossover, margin in loop)
-    return {
-        "step_per_count_v": step_v,
+    beta = feedback_factor(feedback_ff, network["col_total_ff"])
+    values = {
+        "capacitor_ratio": step_v / network["swing_v"],
         "offset_v": offset["offset_mv"] * 1e-3,
-        "loop_gain": loops,
-        "settling_ns": settling * 1e9,
-        "feedback_ff": feedback_ff,
-        "col_total_ff": network["col_total_ff"],
+        "feedback_factor": beta,
     }
+    for level in LEVELS:
+        values[f"gain_{level_key(level)}_db"] = gain[f"gain_{level_key(level)}_db"]
+    for mode, levels in LOOP_MODES.items():
+        points = loops[mode]
+        for level in levels:
+            crossover, margin = points[level]
+            two_pole_loop(crossover, margin)
+            values[f"crossover_{mode}_{level_key(level)}_mhz"] = crossover * 1e-6
+            values[f"margin_{mode}_{level_key(level)}_deg"] = margin
+    for direction in ("fall", "rise"):
+        if not slew[direction] > 0:
+            raise MeasureError(f"the settle run gives a {direction} slope of {slew[direction]:g} V/ns")
+        values[f"slew_{direction}_v_per_ns"] = slew[direction]
+    for level in LEVELS:
+        values[f"mux_ron_{level_key(level)}_ohm"] = mux_ron[level]
+    values["pad_pf"] = PAD_PF
+    return values
 
 
-def loop_points(text, source):
-    """(crossover in Hz, margin in deg) of each level that the loop bench echoes."""
-    points = [(float(crossover), float(margin)) for margin, crossover in
-              re.findall(r"phase margin (\S+) deg, crossover (\S+) Hz", text)]
-    if not points:
-        raise MeasureError(f"{source}: no crossover")
+def summary(values, network, vref):
+    """Figures printed beside the parameter file: the step at the corner's VREF, T0 at 0.55 V
+    and the slowest settling constant of each mode."""
+    figures = {
+        "step_per_count_mv": 1e3 * values["capacitor_ratio"] * vref,
+        "offset_mv": 1e3 * values["offset_v"],
+        "loop_gain": 10 ** (values["gain_055_db"] / 20) * values["feedback_factor"],
+    }
+    for mode, levels in LOOP_MODES.items():
+        figures[f"settling_{mode}_ns"] = 1e9 * max(
+            settling_constant(1e6 * values[f"crossover_{mode}_{level_key(level)}_mhz"],
+                              values[f"margin_{mode}_{level_key(level)}_deg"]) for level in levels)
+    figures["slew_fall_v_per_us"] = 1e3 * values["slew_fall_v_per_ns"]
+    figures["slew_rise_v_per_us"] = 1e3 * values["slew_rise_v_per_ns"]
+    figures["mux_ron_max_ohm"] = max(values[f"mux_ron_{level_key(level)}_ohm"] for level in LEVELS)
+    figures["feedback_ff"] = abs(network["feedback_fc"]) / network["swing_v"]
+    figures["col_total_ff"] = network["col_total_ff"]
+    return figures
+
+
+def mux_resistance(levels_v, ron_ohm):
+    """The mux's on-resistance at LEVELS from its sweep over OUT."""
+    levels_v, ron_ohm = np.asarray(levels_v, dtype=float), np.asarray(ron_ohm, dtype=float)
+    if levels_v.size < 2 or levels_v.min() > LEVELS[0] + 1e-6 or levels_v.max() < LEVELS[-1] - 1e-6:
+        raise MeasureError("the mux sweep does not cover 0.25 to 0.85 V")
+    if not np.all(np.isfinite(ron_ohm)) or np.any(ron_ohm <= 0):
+        raise MeasureError("the mux sweep holds a resistance that is not positive")
+    order = np.argsort(levels_v)
+    return {level: float(np.interp(level, levels_v[order], ron_ohm[order])) for level in LEVELS}
+
+
+def slope_toward(time, out, start, stop, direction, span=1e-9):
+    """Largest mean slope of out over any span inside start..stop, in V/ns, taken positive in
+    the given direction (-1 for a falling OUT)."""
+    grid = np.arange(start, stop - span, 0.05e-9)
+    if grid.size == 0:
+        raise MeasureError("the slope window is shorter than its span")
+    rise = direction * (np.interp(grid + span, time, out) - np.interp(grid, time, out))
+    return float(rise.max() / span * 1e-9)
+
+
+# the settle bench's steps hold for 1 us; the slope is read in their first 40 ns
+SLEW_WINDOW = 40e-9
+
+
+def slew_rates(time, out, control):
+    """Compute-mode slew of OUT from the settle run: the falling slope after the 0-to-16
+    edge of X and the rising slope after the 16-to-0 edge."""
+    instants, rising = crossings(time, control, 0.5 * (control.min() + control.max()))
+    if not rising.any() or rising.all():
+        raise MeasureError("the settle run has no rising and falling edge of X")
+    up = instants[rising][0]
+    down = instants[~rising][0]
+    return {"fall": slope_toward(time, out, up, up + SLEW_WINDOW, -1),
+            "rise": slope_toward(time, out, down, down + SLEW_WINDOW, +1)}
+
+
+LOOP_POINT = re.compile(r"^at (\S+): phase margin (\S+) deg, crossover (\S+) Hz$")
+LOOP_LEVELS = re.compile(r"^\s*set\s+levels\s*=\s*\((.*)\)\s*$", re.IGNORECASE | re.MULTILINE)
+LOOP_RESULT = re.compile(r"^pm_deg = (\S+)$")
+
+
+def deck_levels(deck_text, source):
+    """The OUT levels that a loop deck's 'set levels = ( ... )' line lists, in V."""
+    found = LOOP_LEVELS.findall(deck_text)
+    if len(found) != 1:
+        raise MeasureError(f"{source}: {len(found)} 'set levels' lines, expected one")
+    try:
+        levels = [float(item) for item in found[0].split()]
+    except ValueError:
+        raise MeasureError(f"{source}: cannot read the levels {found[0].strip()!r}") from None
+    if not levels:
+        raise MeasureError(f"{source}: the deck lists no level")
+    return levels
+
+
+def loop_points(text, source, levels):
+    """{level: (crossover in Hz, margin in deg)} from a loop run that finished at every level.
+
+    A run with any 'fails' line, without its pm_deg line, or with a level missing or twice
+    gives no settling constant."""
+    lines = [line.strip() for line in text.splitlines()]
+    failed = [line for line in lines if re.search(r"\bfails\b", line, re.IGNORECASE)]
+    if failed:
+        raise MeasureError(f"{source}: {failed[0]}")
+    if not any(LOOP_RESULT.match(line) for line in lines):
+        raise MeasureError(f"{source}: no pm_deg line, so the loop run did not finish")
+    points = {}
+    for line in lines:
+        match = LOOP_POINT.match(line)
+        if not match:
+            continue
+        try:
+            level, margin, crossover = (float(value) for value in match.groups())
+        except ValueError:
+            raise MeasureError(f"{source}: cannot read {line!r}") from None
+        if level in points:
+            raise MeasureError(f"{source}: level {level:g} V reported twice")
+        points[level] = (crossover, margin)
+    missing = [level for level in levels if level not in points]
+    if missing:
+        raise MeasureError(f"{source}: no crossover at {', '.join(f'{level:g} V' for level in missing)}")
+    extra = [level for level in points if level not in levels]
+    if extra:
+        raise MeasureError(f"{source}: crossover at {', '.join(f'{level:g} V' for level in extra)}, which the deck does not list")
+    for level, (crossover, margin) in points.items():
+        if not (math.isfinite(crossover) and math.isfinite(margin)):
+            raise MeasureError(f"{source}: level {level:g} V has a non-finite crossover or margin")
     return points
 
 
-def model_levels(text, counts, source):
-    """The model's level_NN lines, in volts."""
-    names = [f"level_{count:02d}" for count in range(counts)]
+def model_levels(text, counts, source, prefix="level"):
+    """The model's PREFIX_NN lines, in volts."""
+    names = [f"{prefix}_{count:02d}" for count in range(counts)]
     found = printed_figures(text, names, source)
     return np.array([found[name] for name in names])
 
@@ -127,4 +269,4 @@ def compare(transistor, model):
 
 
 def parameter_file(values):
-    return "".join(f"{name} {values[name]:.9g}\n" for name in ["step_per_count_v", "offset_v", "loop_gain", "settling_ns"])
+    return "".join(f"{name} {value:.9g}\n" for name, value in values.items())

@@ -1,9 +1,11 @@
 `timescale 1ns/1ps
 
 // Real-number model of one column. The weight latches follow DIN while their word line is
-// high, and n counts the rows whose weight and activation are both high. OUT settles with
-// one time constant towards VCM + Vos in reset and towards VCM + Vos - n g0 T0/(1 + T0)
-// otherwise, and PAD follows OUT while TEST closes the mux.
+// high, and n counts the rows whose weight and activation are both high. OUT is driven by a
+// two-pole loop whose integrator is slew-limited, with the crossover and margin of the mode
+// it is in (compute, test or reset), towards VCM + Vos in reset and towards the level that n
+// plates of VREF Cu/Cf reach through the loop's finite gain otherwise. PAD follows OUT through
+// the mux's on-resistance into the pad while TEST is high, and holds while it is low.
 module column_model (
     input  real         vdd,
     input  real         vss,
@@ -24,19 +26,47 @@ module column_model (
     // Output update interval, ns
     localparam real UPDATE = 0.05;
 
+    // OUT levels of the gain, loop and mux figures
+    localparam int LEVELS = 3;
+
+    // Modes, each with its own loop
+    localparam int COMPUTE = 0;
+    localparam int TEST = 1;
+    localparam int RESET = 2;
+
+    // Steps of the finite-gain integral over OUT's path
+    localparam int PATH_STEPS = 32;
+
     // Parameters of one corner, read from the file named by +column_params
-    real step_per_count;   // g0, V
-    real offset;           // Vos, V
-    real loop_gain;        // T0 at DC
-    real settling;         // tau, ns
+    real capacitor_ratio;          // Cu/Cf
+    real offset;                   // Vos, V
+    real feedback_factor;          // beta
+    real gain_db[LEVELS];          // OTA DC gain at each level
+    real loop_gain_rate[3*LEVELS]; // K of T(s) = K/(s (1 + s/p2)) by mode and level, 1/ns
+    real second_pole[3*LEVELS];    // p2 by mode and level, 1/ns
+    real slew_fall;                // compute mode, V/ns
+    real slew_rise;
+    real mux_ron[LEVELS];          // Ohm
+    real pad_capacitance;          // pF
 
     logic [ROWS-1:0] weight;
     int              count;
+    int              mode;
     real             target;
-    real             start_level;
-    realtime         start_time;
+    real             integrator;
     bit              loaded;
-    bit              started;
+
+    function automatic real level_of(input int index);
+        return 0.25 + 0.3 * index;
+    endfunction
+
+    function automatic string level_name(input int index);
+        return index == 0 ? "025" : index == 1 ? "055" : "085";
+    endfunction
+
+    function automatic string mode_name(input int which);
+        return which == COMPUTE ? "compute" : which == TEST ? "test" : "reset";
+    endfunction
 
     // Parameter file: one 'name value' a line, '#' starts a comment line
     function automatic real lookup(input int file, input string name);
@@ -54,6 +84,18 @@ module column_model (
         return 0.0;
     endfunction
 
+    // K and p2 of a loop from its crossover and phase margin
+    task automatic set_loop(input int which, input int index, input real crossover_mhz, input real margin_deg);
+        real crossover;
+        real pole;
+        if (crossover_mhz <= 0.0 || margin_deg <= 0.0 || margin_deg >= 90.0)
+            $fatal(1, "column_model: the %s loop at %s has no two-pole form", mode_name(which), level_name(index));
+        crossover = 2.0 * 3.14159265358979 * crossover_mhz * 1e-3;
+        pole = crossover * $tan(margin_deg * 3.14159265358979 / 180.0);
+        second_pole[which*LEVELS + index] = pole;
+        loop_gain_rate[which*LEVELS + index] = crossover * $sqrt(1.0 + (crossover / pole) ** 2);
+    endtask
+
     initial begin
         string path;
         int    file;
@@ -62,13 +104,29 @@ module column_model (
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "column_model: cannot open %s", path);
-        step_per_count = lookup(file, "step_per_count_v");
-        offset         = lookup(file, "offset_v");
-        loop_gain      = lookup(file, "loop_gain");
-        settling       = lookup(file, "settling_ns");
+        capacitor_ratio = lookup(file, "capacitor_ratio");
+        offset          = lookup(file, "offset_v");
+        feedback_factor = lookup(file, "feedback_factor");
+        for (int index = 0; index < LEVELS; index++) begin
+            gain_db[index] = lookup(file, {"gain_", level_name(index), "_db"});
+            mux_ron[index] = lookup(file, {"mux_ron_", level_name(index), "_ohm"});
+            for (int which = COMPUTE; which <= TEST; which++)
+                set_loop(which, index,
+                         lookup(file, {"crossover_", mode_name(which), "_", level_name(index), "_mhz"}),
+                         lookup(file, {"margin_", mode_name(which), "_", level_name(index), "_deg"}));
+            // the reset loop is measured at the reset level alone
+            set_loop(RESET, index, lookup(file, "crossover_reset_085_mhz"), lookup(file, "margin_reset_085_deg"));
+        end
+        slew_fall       = lookup(file, "slew_fall_v_per_ns");
+        slew_rise       = lookup(file, "slew_rise_v_per_ns");
+        pad_capacitance = lookup(file, "pad_pf");
         $fclose(file);
-        if (step_per_count <= 0.0 || loop_gain <= 0.0 || settling <= 0.0)
-            $fatal(1, "column_model: step, loop gain and settling constant must be positive");
+        if (capacitor_ratio <= 0.0 || feedback_factor <= 0.0 || feedback_factor > 1.0 ||
+            slew_fall <= 0.0 || slew_rise <= 0.0 || pad_capacitance <= 0.0)
+            $fatal(1, "column_model: ratio, feedback factor, slew and pad capacitance must be positive");
+        for (int index = 0; index < LEVELS; index++)
+            if (mux_ron[index] <= 0.0)
+                $fatal(1, "column_model: the mux resistance must be positive");
         loaded = 1'b1;
     end
 
@@ -89,36 +147,107 @@ module column_model (
         return total;
     endfunction
 
-    // Level that OUT settles to
-    function automatic real settled_level(input logic in_reset, input int active);
-        if (in_reset)
-            return vcm + offset;
-        return vcm + offset - active * step_per_count * loop_gain / (1.0 + loop_gain);
+    // Piecewise-linear in OUT over the three levels, held beyond the ends
+    function automatic real by_level(input real first, input real middle, input real last, input real level);
+        if (level <= level_of(0))
+            return first;
+        if (level <= level_of(1))
+            return first + (middle - first) * (level - level_of(0)) / (level_of(1) - level_of(0));
+        if (level <= level_of(2))
+            return middle + (last - middle) * (level - level_of(1)) / (level_of(2) - level_of(1));
+        return last;
     endfunction
 
-    function automatic real level_now();
-        return target + (start_level - target) * $exp(-($realtime - start_time) / settling);
+    function automatic real loop_gain_at(input real level);
+        return feedback_factor * 10.0 ** (by_level(gain_db[0], gain_db[1], gain_db[2], level) / 20.0);
     endfunction
 
-    // A new target starts a new first-order settling from where OUT stands
-    always @(reset_column or activation or weight or vcm or loaded) begin
-        if (loaded) begin
-            count       = products(weight, activation);
-            start_level = started ? level_now() : vcm + offset;
-            start_time  = $realtime;
-            target      = settled_level(reset_column !== 1'b0, count);
-            started     = 1'b1;
-        end
-    end
+    // The OTA's gain falls towards the low end of OUT, so COL's error at a level is the
+    // integral of 1/T over the path from the reset level, not the drop over T at its end.
+    function automatic real path_error(input real top, input real bottom);
+        real step;
+        real total;
+        step = (top - bottom) / PATH_STEPS;
+        total = 0.5 * (1.0 / loop_gain_at(top) + 1.0 / loop_gain_at(bottom));
+        for (int index = 1; index < PATH_STEPS; index++)
+            total += 1.0 / loop_gain_at(bottom + index * step);
+        return total * step;
+    endfunction
+
+    // OUT's drop for n products at the reset level top
+    function automatic real settled_drop(input int active, input real top);
+        real ideal;
+        real drop;
+        ideal = active * capacitor_ratio * vref;
+        drop = ideal;
+        repeat (3)
+            drop = ideal - path_error(top, top - drop);
+        return drop;
+    endfunction
+
+    task automatic retarget();
+        count = products(weight, activation);
+        mode = reset_column !== 1'b0 ? RESET : test === 1'b1 ? TEST : COMPUTE;
+        target = mode == RESET ? vcm + offset : vcm + offset - settled_drop(count, vcm + offset);
+    endtask
+
+    always @(reset_column or test or activation or weight or vcm or vref)
+        if (loaded)
+            retarget();
+
+    function automatic real rate_at(input int which, input real level);
+        int base;
+        base = which * LEVELS;
+        return by_level(loop_gain_rate[base], loop_gain_rate[base + 1], loop_gain_rate[base + 2], level);
+    endfunction
+
+    function automatic real pole_at(input int which, input real level);
+        int base;
+        base = which * LEVELS;
+        return by_level(second_pole[base], second_pole[base + 1], second_pole[base + 2], level);
+    endfunction
+
+    // The integrator slews at the tail's current into the compensation. That current over
+    // K/beta is one figure for every mode, since both scale with the compensation alone.
+    function automatic real slew_scale(input int which, input real level);
+        real beta_mode;
+        beta_mode = which == RESET ? 1.0 : feedback_factor;
+        return (rate_at(which, level) / beta_mode) / (rate_at(COMPUTE, level) / feedback_factor);
+    endfunction
+
+    // Output current of a square-law input pair over its tail current, for a drive x that is
+    // its small-signal current over the tail current. It is fully switched beyond sqrt(2).
+    function automatic real pair_current(input real drive);
+        if (drive >= 1.41421356)
+            return 1.0;
+        if (drive <= -1.41421356)
+            return -1.0;
+        return drive * $sqrt(1.0 - drive * drive / 4.0);
+    endfunction
 
     initial begin
+        real limit;
+        real scale;
+        real pole;
+        real mux;
         out = 0.0;
         pad = 0.0;
-        wait (started);
+        // one step, so that the bench has set the references
+        wait (loaded);
+        #(UPDATE);
+        retarget();
+        out = vcm + offset;
+        integrator = out;
         forever begin
-            out = level_now();
-            if (test === 1'b1)
-                pad = out;
+            scale = slew_scale(mode, out);
+            limit = (out > target ? slew_fall : slew_rise) * scale;
+            integrator -= limit * pair_current(rate_at(mode, out) * (out - target) / limit) * UPDATE;
+            pole = pole_at(mode, out);
+            out = integrator + (out - integrator) * $exp(-pole * UPDATE);
+            if (test === 1'b1) begin
+                mux = 1e-3 * by_level(mux_ron[0], mux_ron[1], mux_ron[2], out) * pad_capacitance;
+                pad = out + (pad - out) * $exp(-UPDATE / mux);
+            end
             #(UPDATE);
         end
     end

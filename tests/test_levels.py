@@ -1,5 +1,9 @@
+import subprocess
+import sys
+
 import pytest
 
+from conftest import ROOT
 from measure import MeasureError, levels
 from measure.__main__ import main
 
@@ -35,13 +39,31 @@ def test_sign_is_tester_minus_column(tmp_path):
     assert levels.compare_run(tmp_path)["typical"][0] == pytest.approx(0.8, abs=1e-3)
 
 
-def test_printed_verdict(tmp_path, capsys):
+def test_level_beyond_the_bound_fails(tmp_path, capsys):
     beyond = list(IDEAL)
     beyond[5] -= 0.06 * LSB
     write_run(tmp_path, "fast_cold", IDEAL, beyond)
+    write_run(tmp_path, "typical", IDEAL, IDEAL)
+    assert main(["levels", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "fast_cold" in captured.out and "count 5" in captured.out and "beyond" in captured.out
+    assert "typical" in captured.out and "within" in captured.out
+    assert "1 corner(s)" in captured.err
+
+
+def test_slow_hot_of_the_last_run_fails(tmp_path):
+    # count 16 read 0.0538 LSB high at slow_hot
+    high = list(IDEAL)
+    high[16] += 0.0538 * LSB
+    write_run(tmp_path, "slow_hot", IDEAL, high)
+    assert main(["levels", str(tmp_path)]) == 1
+
+
+def test_levels_within_the_bound_pass(tmp_path, capsys):
+    close = [level + 0.049 * LSB for level in IDEAL]
+    write_run(tmp_path, "typical", IDEAL, close)
     assert main(["levels", str(tmp_path)]) == 0
-    out = capsys.readouterr().out
-    assert "count 5" in out and "beyond" in out
+    assert "within" in capsys.readouterr().out
 
 
 def test_missing_tester_log_fails(tmp_path):
@@ -67,3 +89,13 @@ def test_garbled_level_fails(tmp_path):
 def test_empty_run_fails(tmp_path, capsys):
     assert main(["levels", str(tmp_path)]) == 1
     assert "no corner folders" in capsys.readouterr().err
+
+
+def test_make_levels_exit_status(tmp_path):
+    high = list(IDEAL)
+    high[16] += 0.0538 * LSB
+    write_run(tmp_path, "slow_hot", IDEAL, high)
+    done = subprocess.run([sys.executable, "-m", "measure", "levels", str(tmp_path)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1
+    assert "beyond" in done.stdout

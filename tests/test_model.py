@@ -1,4 +1,6 @@
 import math
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -61,11 +63,78 @@ def test_printed_figures_and_garbled_lines():
         model.printed_figures("unit_fc = nan\n", ["unit_fc"], "net")
 
 
-def test_loop_points_need_a_crossover():
-    text = "at 0.25: phase margin 69.3 deg, crossover 2.32E+07 Hz\nat 0.55: phase margin 70.1 deg, crossover 2.30E+07 Hz\n"
-    assert model.loop_points(text, "loop") == [(2.32e7, 69.3), (2.30e7, 70.1)]
+# The compute loop's log from the model bench at typical, less ngspice's notes, and the same
+# log as a failed run prints it: the operating point at 0.25 V off its target, no pm_deg.
+CASES = Path(__file__).resolve().parent / "cases"
+GOOD_LOOP = (CASES / "loop_compute_typical.log").read_text()
+FAILED_LOOP = (CASES / "loop_compute_failed.log").read_text()
+LEVELS = [0.25, 0.55, 0.85]
+
+
+def test_loop_points_of_a_finished_run():
+    points = model.loop_points(GOOD_LOOP, "loop", LEVELS)
+    assert points[0.25] == pytest.approx((2.32086e7, 69.2837))
+    assert points[0.85] == pytest.approx((2.25264e7, 69.7689))
+
+
+def test_failed_loop_run_gives_no_settling_constant():
+    with pytest.raises(MeasureError, match="fails at 0.25 V"):
+        model.loop_points(FAILED_LOOP, "loop", LEVELS)
+
+
+def test_loop_run_needs_pm_deg():
+    with pytest.raises(MeasureError, match="no pm_deg"):
+        model.loop_points(GOOD_LOOP.replace("pm_deg = ", "pm = "), "loop", LEVELS)
+
+
+def test_loop_run_needs_every_level():
+    text = "".join(line + "\n" for line in GOOD_LOOP.splitlines() if not line.startswith("at 0.55:"))
+    with pytest.raises(MeasureError, match="no crossover at 0.55 V"):
+        model.loop_points(text, "loop", LEVELS)
+    with pytest.raises(MeasureError, match="does not list"):
+        model.loop_points(GOOD_LOOP, "loop", [0.25, 0.85])
+
+
+def test_loop_level_reported_twice_fails():
+    twice = GOOD_LOOP + "at 0.85: phase margin 60.0 deg, crossover 3E+07 Hz\n"
+    with pytest.raises(MeasureError, match="twice"):
+        model.loop_points(twice, "loop", LEVELS)
+
+
+def test_deck_levels():
+    assert model.deck_levels(".control\nset levels = ( 0.25 0.55 0.85 )\n.endc\n", "deck") == LEVELS
+    assert model.deck_levels("set levels = ( 0.85 )\n", "deck") == [0.85]
     with pytest.raises(MeasureError):
-        model.loop_points("Loop margin fails at 0.25 V\n", "loop")
+        model.deck_levels("* no levels\n", "deck")
+
+
+def test_two_pole_loop_meets_unity_at_the_crossover():
+    gain, pole = model.two_pole_loop(23e6, 69.5)
+    crossover = 2 * math.pi * 23e6
+    assert abs(gain / (1j * crossover * (1 + 1j * crossover / pole))) == pytest.approx(1.0)
+    assert pole == pytest.approx(crossover * math.tan(math.radians(69.5)))
+
+
+def test_mux_resistance_at_the_levels():
+    sweep = np.linspace(0.25, 0.85, 61)
+    ron = 1000 + 2000 * (sweep - 0.25)
+    values = model.mux_resistance(sweep, ron)
+    assert values[0.55] == pytest.approx(1600)
+    assert values[0.85] == pytest.approx(2200)
+    with pytest.raises(MeasureError, match="cover"):
+        model.mux_resistance(sweep[:30], ron[:30])
+
+
+def test_slew_of_a_limited_step():
+    # OUT falls at 50 V/us after X rises, rises at 80 V/us after X falls
+    time = np.arange(0, 400e-9, 0.05e-9)
+    control = np.where((time > 20e-9) & (time < 200e-9), 1.2, 0.0)
+    fall = np.clip(0.85 - 0.05e9 * (time - 20e-9), 0.25, 0.85)
+    rise = np.clip(0.25 + 0.08e9 * (time - 200e-9), 0.25, 0.85)
+    out = np.where(time < 200e-9, fall, rise)
+    slew = model.slew_rates(time, out, control)
+    assert slew["fall"] == pytest.approx(0.05, rel=1e-3)
+    assert slew["rise"] == pytest.approx(0.08, rel=1e-3)
 
 
 def test_compare_finds_the_worst_count_and_sign():
@@ -92,15 +161,39 @@ def test_model_levels_from_icarus_output():
         model.model_levels(text.replace("level_16", "level_x"), 17, "icarus")
 
 
-def test_parameters_from_block_figures():
+def block_figures():
     network = {"col_total_ff": 1400.0, "unit_fc": 23.0, "feedback_fc": -368.0, "swing_v": 0.6}
-    values = model.parameters(network, {"gain_055_db": 66.0}, [(2.3e7, 70.0), (2.2e7, 71.0)], {"offset_mv": -1.5})
-    assert values["step_per_count_v"] == pytest.approx(23.0 / (368.0 / 0.6))
+    gain = {"gain_025_db": 62.0, "gain_055_db": 66.0, "gain_085_db": 64.0}
+    loops = {"compute": {0.25: (2.3e7, 70.0), 0.55: (2.2e7, 71.0), 0.85: (2.1e7, 72.0)},
+             "test": {0.25: (1.0e7, 75.0), 0.55: (1.0e7, 75.0), 0.85: (0.9e7, 76.0)},
+             "reset": {0.85: (4.0e7, 60.0)}}
+    mux = {0.25: 1200.0, 0.55: 1800.0, 0.85: 1500.0}
+    return network, gain, loops, {"offset_mv": -1.5}, mux, {"fall": 0.05, "rise": 0.09}
+
+
+def test_parameters_from_block_figures():
+    values = model.parameters(*block_figures())
+    assert values["capacitor_ratio"] == pytest.approx(23.0 / 368.0)
     assert values["offset_v"] == pytest.approx(-1.5e-3)
-    assert values["loop_gain"] == pytest.approx(10 ** 3.3 * (368.0 / 0.6) / 1400)
-    assert values["settling_ns"] == pytest.approx(1e9 * max(model.settling_constant(2.3e7, 70.0), model.settling_constant(2.2e7, 71.0)))
+    assert values["feedback_factor"] == pytest.approx((368.0 / 0.6) / 1400)
+    assert values["gain_025_db"] == 62.0
+    assert values["crossover_test_085_mhz"] == pytest.approx(9.0)
+    assert values["margin_reset_085_deg"] == 60.0
+    assert "crossover_reset_025_mhz" not in values
+    assert values["slew_fall_v_per_ns"] == 0.05
+    assert values["mux_ron_055_ohm"] == 1800.0
     text = model.parameter_file(values)
-    assert text.splitlines()[0].startswith("step_per_count_v 0.0375")
+    assert text.splitlines()[0].startswith("capacitor_ratio 0.0625")
+    summary = model.summary(values, block_figures()[0], 0.6)
+    assert summary["step_per_count_mv"] == pytest.approx(37.5)
+    assert summary["settling_compute_ns"] == pytest.approx(1e9 * model.settling_constant(2.3e7, 70.0))
+
+
+def test_parameters_refuse_a_flat_slew():
+    figures = list(block_figures())
+    figures[5] = {"fall": 0.0, "rise": 0.09}
+    with pytest.raises(MeasureError, match="fall slope"):
+        model.parameters(*figures)
 
 
 def test_opening_levels_read_before_the_kick():
@@ -116,3 +209,23 @@ def test_opening_levels_read_before_the_kick():
     assert opens[0] == pytest.approx(55.01e-9, abs=2e-12)
     with pytest.raises(MeasureError, match="opens 3 times, expected 4"):
         model.opening_levels(time, out, control, 4)
+
+
+def run_model_ramp(tmp_path, vref):
+    root = Path(__file__).resolve().parent.parent
+    binary = tmp_path / "model_ramp.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "model_ramp", "-o", str(binary),
+                    str(root / "benches" / "model_ramp.sv"), str(root / "rtl" / "column_model.sv")],
+                   check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(binary), f"+column_params={CASES / 'column_typical.params'}",
+                          "+vdd=1.2", f"+vref={vref}", "+vcm=0.85"], check=True, capture_output=True, text=True)
+    return model.model_levels(run.stdout, 17, "model_ramp")
+
+
+def test_model_reads_vref_at_run_time(tmp_path):
+    nominal = run_model_ramp(tmp_path, 0.6)
+    low = run_model_ramp(tmp_path, 0.5)
+    assert low[0] == pytest.approx(nominal[0], abs=1e-5)
+    # the step follows VREF; count 16 sits near 0.36 V for VREF = 0.5 V
+    assert (low[0] - low[16]) / (nominal[0] - nominal[16]) == pytest.approx(0.5 / 0.6, rel=1e-3)
+    assert low[16] == pytest.approx(0.36, abs=0.01)
