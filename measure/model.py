@@ -61,10 +61,15 @@ def feedback_factor(feedback_ff, col_total_ff):
 
 def two_pole_loop(crossover_hz, margin_deg):
     """Gain K (rad/s) and second pole p2 (rad/s) of T(s) = K/(s (1 + s/p2)) with the given
-    crossover and phase margin: p2 = wc tan(PM), and K from |T(j wc)| = 1."""
-    if crossover_hz <= 0 or not 0 < margin_deg < 90:
+    crossover and phase margin: p2 = wc tan(PM), and K from |T(j wc)| = 1.
+
+    A margin of 90 deg or more (the test loop's pad doublet can lead the phase) is taken as a
+    loop with no second pole, p2 infinite and K = wc."""
+    if crossover_hz <= 0 or not 0 < margin_deg < 180:
         raise MeasureError(f"crossover {crossover_hz:g} Hz and margin {margin_deg:g} deg give no two-pole loop")
     crossover = 2 * math.pi * crossover_hz
+    if margin_deg >= 90:
+        return crossover, math.inf
     second_pole = crossover * math.tan(math.radians(margin_deg))
     return crossover * math.hypot(1, crossover / second_pole), second_pole
 
@@ -75,6 +80,8 @@ def settling_constant(crossover_hz, margin_deg):
     With T(s) = K/(s (1 + s/p2)), the closed loop has s^2 + p2 s + K p2 = 0. Complex poles
     decay at p2/2."""
     gain, second_pole = two_pole_loop(crossover_hz, margin_deg)
+    if math.isinf(second_pole):
+        return 1 / gain
     discriminant = second_pole ** 2 - 4 * gain * second_pole
     if discriminant < 0:
         slowest = second_pole / 2

@@ -37,6 +37,9 @@ module column_model (
     // Steps of the finite-gain integral over OUT's path
     localparam int PATH_STEPS = 32;
 
+    // A second pole far above every loop's crossover, 1/ns
+    localparam real NO_POLE = 1e6;
+
     // Parameters of one corner, read from the file named by +column_params
     real capacitor_ratio;          // Cu/Cf
     real offset;                   // Vos, V
@@ -84,14 +87,15 @@ module column_model (
         return 0.0;
     endfunction
 
-    // K and p2 of a loop from its crossover and phase margin
+    // K and p2 of a loop from its crossover and phase margin. A margin of 90 deg or more
+    // (the pad's doublet can lead the test loop's phase) leaves no second pole.
     task automatic set_loop(input int which, input int index, input real crossover_mhz, input real margin_deg);
         real crossover;
         real pole;
-        if (crossover_mhz <= 0.0 || margin_deg <= 0.0 || margin_deg >= 90.0)
+        if (crossover_mhz <= 0.0 || margin_deg <= 0.0 || margin_deg >= 180.0)
             $fatal(1, "column_model: the %s loop at %s has no two-pole form", mode_name(which), level_name(index));
         crossover = 2.0 * 3.14159265358979 * crossover_mhz * 1e-3;
-        pole = crossover * $tan(margin_deg * 3.14159265358979 / 180.0);
+        pole = margin_deg >= 90.0 ? NO_POLE : crossover * $tan(margin_deg * 3.14159265358979 / 180.0);
         second_pole[which*LEVELS + index] = pole;
         loop_gain_rate[which*LEVELS + index] = crossover * $sqrt(1.0 + (crossover / pole) ** 2);
     endtask

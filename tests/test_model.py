@@ -47,9 +47,19 @@ def test_settling_of_complex_poles_is_the_envelope():
     assert tau == pytest.approx(2 / (2 * math.pi * 20e6 * math.tan(math.radians(60))))
 
 
-def test_settling_refuses_a_margin_outside_the_two_pole_range():
+def test_settling_refuses_a_margin_outside_the_loop_range():
     with pytest.raises(MeasureError):
-        model.settling_constant(20e6, 95)
+        model.settling_constant(20e6, 185)
+    with pytest.raises(MeasureError):
+        model.settling_constant(20e6, 0)
+
+
+def test_margin_beyond_90_degrees_is_one_pole():
+    # the test loop at slow_cold, 0.55 V, led its phase to a margin of 94.6 deg
+    gain, pole = model.two_pole_loop(14.0269e6, 94.617)
+    assert gain == pytest.approx(2 * math.pi * 14.0269e6)
+    assert math.isinf(pole)
+    assert model.settling_constant(14.0269e6, 94.617) == pytest.approx(1 / gain)
 
 
 def test_printed_figures_and_garbled_lines():
