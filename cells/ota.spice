@@ -56,11 +56,11 @@ XMDP1 VDD VDD VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u p
 XMDP2 VDD VDD VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMDP3 VDD VDD VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* Miller capacitor, 0.5 pF, bottom plate towards OUT through the nulling resistor
-XCC N1 NZ cap_cmim w=18.2u l=18.2u
+* Miller capacitor, 0.55 pF, bottom plate towards OUT through the nulling resistor
+XCC N1 NZ cap_cmim w=19.1u l=19.1u
 * About 1 kOhm, three times 1/gm2: the zero moves into the left half-plane near the second
-* pole, which buys the margin that a 0.5 pF Cc loses. The 16-count step then settles in 22.2
-* to 24.4 ns on the schematic against 21.2 to 27.0 ns with 0.65 pF and no resistor.
+* pole, which buys the margin that a smaller Cc loses. On the extracted charge amplifier the
+* 16-count step settles in 20.0 to 24.2 ns, against 26.5 ns at slow_hot with 0.65 pF alone.
 XRZ NZ OUT VSS rppd w=2u l=7.4u
 
 * Boost capacitor, 1.2 pF, switched on OUT's side. Open, its plate CBX floats near OUT's

@@ -191,8 +191,13 @@ at slow_hot found a false operating point at OUT = 0.25 V (OUT at 1.08 V) with a
 the resistor, so that corner's margin is from the 0.55 and 0.85 V levels there; the drawn
 leaves do not show it.
 
-Fix: Cc = 0.5 pF with RZ, an rppd of 2 by 7.4 um (about 1 kOhm), drawn beside Cc. The OTA
-was then redrawn once with it.
+Drawn and extracted, the 0.5 pF version settled more slowly than its schematic: 27.0 ns at
+slow_hot, now on the rising edge, with the array and the mux still schematics. The same
+extraction with Cc at 0.55 pF and the same resistor read 24.2 ns (slow_hot), 23.8 (typical),
+20.0 (slow_cold) and 22.7 ns (fast_cold), with margins of 67.4 degrees (compute), 73.7
+(test) and 60.2 (reset), each worst at fast_cold.
+
+Fix: Cc = 0.55 pF with RZ, an rppd of 2 by 7.4 um (about 1 kOhm), drawn beside Cc.
 
 Offset sample lost its operating point after extraction
 -------------------------------------------------------

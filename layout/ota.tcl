@@ -350,7 +350,7 @@ proc draw_ota {} {
     set miller_x 55.0
     set miller_y 67.9
     place XCB cap_cmim $boost_x $boost_y origin w 28.2 l 28.2 guard 0
-    place XCC cap_cmim $miller_x $miller_y origin w 18.2 l 18.2 guard 0
+    place XCC cap_cmim $miller_x $miller_y origin w 19.1 l 19.1 guard 0
     paint_box metal6 [expr {$boost_x + 12.0}] 62.0 [expr {$miller_x - 8.0}] 66.0
     paint_box metal6 [expr {$miller_x + 8.0}] 61.5 71.0 64.5
     via 3 4 $n1_left 63.0
@@ -362,8 +362,8 @@ proc draw_ota {} {
     set nulling_x 66.6
     set nulling_y 62.0
     place RZ rppd $nulling_x $nulling_y origin w 2 l 7.4 bar 0 guard 0 vias 0
-    hline metal1 64.27 [expr {$nulling_x - 0.9}] [expr {$nulling_y + 3.98}] 0.15
-    via 1 5 64.4 [expr {$nulling_y + 3.98}]
+    hline metal1 64.72 [expr {$nulling_x - 0.9}] [expr {$nulling_y + 3.98}] 0.15
+    via 1 5 64.85 [expr {$nulling_y + 3.98}]
     via 1 3 67.5 [expr {$nulling_y - 3.98}]
 
     # Boost switches left of Cc_boost: XMBN over a VSS tap, XMBP in its own well
