@@ -52,10 +52,9 @@ XJBSTB bstb 0 cparasitic c=2.2f
 XJBOOST bst bstb cparasitic c=4.7f
 XJRST rstin 0 cparasitic c=17.5f
 
-* wiring between the column's blocks, as in the column
-XWCOL col 0 cparasitic c=5f
-XWOUT out 0 cparasitic c=15f
-XWBIAS nb 0 cparasitic c=10f
+* wires that join the column's blocks, from the drawn column's extraction less its blocks' own
+XWCOL col 0 cparasitic c=0.1f
+XWOUT out 0 cparasitic c=0.2f
 
 Vprobe out outa dc 0 ac 1
 Iprobe 0 out dc 0 ac 0

@@ -44,7 +44,7 @@ Xboost vdd 0 low low bst bstb boost_timing
 * wires that join the leaves, as in the loop benches, and COL's wiring between the blocks
 XJCOL col 0 cparasitic c=2.4f
 XJOUT out 0 cparasitic c=6.5f
-XW0 col 0 cparasitic c=5f
+XW0 col 0 cparasitic c=0.1f
 
 .ic v(xarray.x0.q)={vdd} v(xarray.x0.qb)=0
 
