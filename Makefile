@@ -69,7 +69,7 @@ RUN ?= build/signoff
 RUN_NAME ?= the sign-off run in $(RUN)
 
 datasheet:
-	python3 tools/datasheet_plots.py $(RUN)/column doc
+	python3 tools/datasheet_plots.py $(RUN)/column doc --name "$(RUN_NAME)"
 	python3 tools/datasheet_table.py $(RUN) --name "$(RUN_NAME)"
 
 # the column model's typical parameters for the sequencer bench, from the model bench's typical run

@@ -16,7 +16,7 @@ from spicelib import RawRead  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError  # noqa: E402
-from measure.figures import LSB, endpoint_inl  # noqa: E402
+from measure.figures import LSB, VCM, endpoint_inl  # noqa: E402
 from measure.raw import read_vectors  # noqa: E402
 
 CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
@@ -39,7 +39,9 @@ def model_levels(run, corner):
     rows = list(csv.DictReader(need(run / "spec" / "model" / corner / "levels.csv").open()))
     if len(rows) != 17:
         raise PlotError(f"{corner}: the model bench's table has {len(rows)} counts")
-    return np.array([float(row["transistors_v"]) for row in rows]), np.array([float(row["model_v"]) for row in rows])
+    table = {name: np.array([float(row[name]) for row in rows])
+             for name in ["transistors_v", "model_v", "transistors_settling_v", "model_settling_v"]}
+    return table
 
 
 def column_levels(run, corner):
@@ -53,28 +55,31 @@ def column_levels(run, corner):
     return np.array(levels)
 
 
-def transfer(run, out):
-    figure, (levels_axis, inl_axis, error_axis) = plt.subplots(1, 3, figsize=(12, 3.6))
+def transfer(run, out, stamp):
+    figure, (error_axis, inl_axis, model_axis) = plt.subplots(1, 3, figsize=(12, 3.8))
     counts = np.arange(17)
+    ideal = VCM - counts * LSB
     for corner in CORNERS:
-        transistors, modelled = model_levels(run, corner)
         colour = COLOURS[corner]
-        levels_axis.plot(counts, transistors, "o", color=colour, markersize=4, label=f"{corner}, transistors")
-        levels_axis.plot(counts, modelled, "-", color=colour, linewidth=1, label=f"{corner}, model")
-        inl, _ = endpoint_inl(column_levels(run, corner))
+        levels = column_levels(run, corner)
+        error_axis.plot(counts, 1e3 * (levels - ideal), "o-", color=colour, markersize=3, linewidth=1, label=corner)
+        inl, _ = endpoint_inl(levels)
         inl_axis.plot(counts, inl, "o-", color=colour, markersize=3, linewidth=1, label=corner)
-        model_inl, _ = endpoint_inl(modelled)
-        inl_axis.plot(counts, model_inl, ":", color=colour, linewidth=1)
-        error_axis.plot(counts, 1e3 * (modelled - transistors), "o-", color=colour, markersize=3, linewidth=1, label=corner)
-    levels_axis.set(xlabel="active count n", ylabel="OUT at the sample (V)", title="Transfer")
-    levels_axis.legend(fontsize=6, ncol=2)
+        table = model_levels(run, corner)
+        model_axis.plot(counts, 1e3 * (table["model_v"] - table["transistors_v"]), "o-", color=colour,
+                        markersize=3, linewidth=1, label=f"{corner}, 45 ns")
+        model_axis.plot(counts, 1e3 * (table["model_settling_v"] - table["transistors_settling_v"]), ":",
+                        color=colour, linewidth=1, label=f"{corner}, 15 ns")
+    error_axis.set(xlabel="active count n", ylabel="OUT - (0.85 V - n VREF/16) (mV)",
+                   title="Error against the ideal line, column bench")
+    error_axis.legend(fontsize=7)
     inl_axis.set(xlabel="active count n", ylabel="INL (LSB)", title="INL, column bench (limit 0.25 LSB)", ylim=(-0.03, 0.03))
     inl_axis.legend(fontsize=7)
-    error_axis.axhline(3, color="grey", linewidth=0.8)
-    error_axis.axhline(-3, color="grey", linewidth=0.8)
-    error_axis.set(xlabel="active count n", ylabel="model - transistors (mV)", title="Model against the ramp", ylim=(-3.5, 3.5))
-    error_axis.legend(fontsize=7)
-    save(figure, out / "transfer.png")
+    model_axis.axhline(3, color="grey", linewidth=0.8)
+    model_axis.axhline(-3, color="grey", linewidth=0.8)
+    model_axis.set(xlabel="active count n", ylabel="model - transistors (mV)", title="Model against the ramp, 45 and 15 ns after X")
+    model_axis.legend(fontsize=6, ncol=2)
+    save(figure, out / "transfer.png", stamp)
 
 
 def loop_curve(run, bench, corner, level):
@@ -86,7 +91,7 @@ def loop_curve(run, bench, corner, level):
     return frequency, 20 * np.log10(magnitude), phase
 
 
-def loops(run, out):
+def loops(run, out, stamp):
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(6.5, 5), sharex=True)
     for (bench, mode, level), style in zip(LOOPS, ["-", "--", ":"]):
         for corner in ["typical", "fast_cold"]:
@@ -99,10 +104,10 @@ def loops(run, out):
     gain_axis.legend(fontsize=7)
     phase_axis.axhline(-180, color="grey", linewidth=0.8)
     phase_axis.set(xlabel="frequency (Hz)", ylabel="phase of T (deg)", ylim=(-270, 0))
-    save(figure, out / "loop_gain.png")
+    save(figure, out / "loop_gain.png", stamp)
 
 
-def settling(run, out):
+def settling(run, out, stamp):
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), sharey=True)
     for corner in CORNERS:
         vectors = read_vectors(need(run / "spec" / "settle" / corner / "settle.raw"), ["v(out)", "v(x0)"])
@@ -118,10 +123,10 @@ def settling(run, out):
         axis.set(xlabel="time after X (ns)", title=title, ylim=(-2, 2))
     axes[0].set_ylabel("OUT from its settled level (LSB)")
     axes[0].legend(fontsize=7)
-    save(figure, out / "settling.png")
+    save(figure, out / "settling.png", stamp)
 
 
-def offsets(run, out):
+def offsets(run, out, stamp):
     figure, axis = plt.subplots(figsize=(6, 3))
     for position, corner in enumerate(CORNERS):
         folders = sorted((run / "spec" / "offset").glob(f"{corner}_sample_*"))
@@ -141,11 +146,12 @@ def offsets(run, out):
     axis.set_xticks(range(len(CORNERS)), CORNERS)
     axis.set(ylabel="offset (mV)", title="Output offset, 30 mismatch samples a corner (bar: mean and 3 sigma)")
     axis.title.set_fontsize(9)
-    save(figure, out / "offset.png")
+    save(figure, out / "offset.png", stamp)
 
 
-def save(figure, path):
-    figure.tight_layout()
+def save(figure, path, stamp):
+    figure.suptitle(stamp, fontsize=7, x=0.01, y=0.005, ha="left", va="bottom", color="dimgrey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=110)
     plt.close(figure)
     print(f"wrote {path}")
@@ -155,13 +161,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="the run folder, build/signoff/column")
     parser.add_argument("out", type=Path, help="folder for the PNG files")
+    parser.add_argument("--name", required=True, help="the run, as the captions name it")
     arguments = parser.parse_args()
+    stamp = f"{arguments.name}; transistors from the extracted layout of the whole column"
     arguments.out.mkdir(parents=True, exist_ok=True)
     try:
-        transfer(arguments.run, arguments.out)
-        loops(arguments.run, arguments.out)
-        settling(arguments.run, arguments.out)
-        offsets(arguments.run, arguments.out)
+        transfer(arguments.run, arguments.out, stamp)
+        loops(arguments.run, arguments.out, stamp)
+        settling(arguments.run, arguments.out, stamp)
+        offsets(arguments.run, arguments.out, stamp)
     except (PlotError, MeasureError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
