@@ -48,7 +48,7 @@ crossings: all
 
 # drawn layouts: every leaf and charge_amp to build/gds, EXTBlock added over the rppd bodies
 PYTHON_EXE ?= /opt/eda/bin/python
-LAYOUT_CELLS := ota feedback_array reset_switch boost_timing charge_amp
+LAYOUT_CELLS := weight_cell write_driver column_array ota feedback_array reset_switch boost_timing charge_amp
 
 layout:
 	mkdir -p build/layout build/gds

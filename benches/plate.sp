@@ -105,10 +105,73 @@ set num_threads=1
 compose pattern values 1 0 0 1 1 0 1 0 0 1 0 1 1 1 0 0
 
 save v(vdd) v(vref_source)
-foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  save v(wl{$row}) v(x{$row}) v(xdut.x{$row}.q) v(xdut.x{$row}.qb) v(xdut.x{$row}.plate)
-end
+save v(wl0) v(x0) v(xdut.x0.q) v(xdut.x0.qb) v(xdut.x0.plate)
+save v(wl1) v(x1) v(xdut.x1.q) v(xdut.x1.qb) v(xdut.x1.plate)
+save v(wl2) v(x2) v(xdut.x2.q) v(xdut.x2.qb) v(xdut.x2.plate)
+save v(wl3) v(x3) v(xdut.x3.q) v(xdut.x3.qb) v(xdut.x3.plate)
+save v(wl4) v(x4) v(xdut.x4.q) v(xdut.x4.qb) v(xdut.x4.plate)
+save v(wl5) v(x5) v(xdut.x5.q) v(xdut.x5.qb) v(xdut.x5.plate)
+save v(wl6) v(x6) v(xdut.x6.q) v(xdut.x6.qb) v(xdut.x6.plate)
+save v(wl7) v(x7) v(xdut.x7.q) v(xdut.x7.qb) v(xdut.x7.plate)
+save v(wl8) v(x8) v(xdut.x8.q) v(xdut.x8.qb) v(xdut.x8.plate)
+save v(wl9) v(x9) v(xdut.x9.q) v(xdut.x9.qb) v(xdut.x9.plate)
+save v(wl10) v(x10) v(xdut.x10.q) v(xdut.x10.qb) v(xdut.x10.plate)
+save v(wl11) v(x11) v(xdut.x11.q) v(xdut.x11.qb) v(xdut.x11.plate)
+save v(wl12) v(x12) v(xdut.x12.q) v(xdut.x12.qb) v(xdut.x12.plate)
+save v(wl13) v(x13) v(xdut.x13.q) v(xdut.x13.qb) v(xdut.x13.plate)
+save v(wl14) v(x14) v(xdut.x14.q) v(xdut.x14.qb) v(xdut.x14.plate)
+save v(wl15) v(x15) v(xdut.x15.q) v(xdut.x15.qb) v(xdut.x15.plate)
 tran 50p 940n
+
+* inner nets, each named once so that an extracted netlist's flat names can stand in
+let q0 = v(xdut.x0.q)
+let qb0 = v(xdut.x0.qb)
+let plate0 = v(xdut.x0.plate)
+let q1 = v(xdut.x1.q)
+let qb1 = v(xdut.x1.qb)
+let plate1 = v(xdut.x1.plate)
+let q2 = v(xdut.x2.q)
+let qb2 = v(xdut.x2.qb)
+let plate2 = v(xdut.x2.plate)
+let q3 = v(xdut.x3.q)
+let qb3 = v(xdut.x3.qb)
+let plate3 = v(xdut.x3.plate)
+let q4 = v(xdut.x4.q)
+let qb4 = v(xdut.x4.qb)
+let plate4 = v(xdut.x4.plate)
+let q5 = v(xdut.x5.q)
+let qb5 = v(xdut.x5.qb)
+let plate5 = v(xdut.x5.plate)
+let q6 = v(xdut.x6.q)
+let qb6 = v(xdut.x6.qb)
+let plate6 = v(xdut.x6.plate)
+let q7 = v(xdut.x7.q)
+let qb7 = v(xdut.x7.qb)
+let plate7 = v(xdut.x7.plate)
+let q8 = v(xdut.x8.q)
+let qb8 = v(xdut.x8.qb)
+let plate8 = v(xdut.x8.plate)
+let q9 = v(xdut.x9.q)
+let qb9 = v(xdut.x9.qb)
+let plate9 = v(xdut.x9.plate)
+let q10 = v(xdut.x10.q)
+let qb10 = v(xdut.x10.qb)
+let plate10 = v(xdut.x10.plate)
+let q11 = v(xdut.x11.q)
+let qb11 = v(xdut.x11.qb)
+let plate11 = v(xdut.x11.plate)
+let q12 = v(xdut.x12.q)
+let qb12 = v(xdut.x12.qb)
+let plate12 = v(xdut.x12.plate)
+let q13 = v(xdut.x13.q)
+let qb13 = v(xdut.x13.qb)
+let plate13 = v(xdut.x13.plate)
+let q14 = v(xdut.x14.q)
+let qb14 = v(xdut.x14.qb)
+let plate14 = v(xdut.x14.plate)
+let q15 = v(xdut.x15.q)
+let qb15 = v(xdut.x15.qb)
+let plate15 = v(xdut.x15.plate)
 
 * levels
 * A failed meas keeps the old value, so every result starts out impossible.
@@ -132,7 +195,7 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let t_wl = -1
   let t_flip = -1
   meas tran t_wl when v(wl{$row})=$&half rise=1 > /dev/null
-  meas tran t_flip when v(xdut.x{$row}.q)=v(xdut.x{$row}.qb) cross=1 > /dev/null
+  meas tran t_flip when q{$row}=qb{$row} cross=1 > /dev/null
   if t_wl < 0 | t_flip < t_wl | t_flip > t_wl + 20n
     let write_failed = write_failed + 1
   else
@@ -146,7 +209,7 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let t_wl = -1
     let t_flip = -1
     meas tran t_wl when v(wl{$row})=$&half rise=2 > /dev/null
-    meas tran t_flip when v(xdut.x{$row}.q)=v(xdut.x{$row}.qb) cross=2 > /dev/null
+    meas tran t_flip when q{$row}=qb{$row} cross=2 > /dev/null
     if t_wl < 0 | t_flip < t_wl | t_flip > t_wl + 20n
       let write_failed = write_failed + 1
     else
@@ -159,7 +222,7 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   * stored state after each phase, X toggles and COL kicks
   * A row counts once for every check where q is unread or on the wrong side.
   let q_first = -100
-  meas tran q_first find v(xdut.x{$row}.q) at=475n > /dev/null
+  meas tran q_first find q{$row} at=475n > /dev/null
   if q_first < -10
     let write_errors = write_errors + 1
   else
@@ -168,7 +231,7 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
   end
   let q_second = -100
-  meas tran q_second find v(xdut.x{$row}.q) at=935n > /dev/null
+  meas tran q_second find q{$row} at=935n > /dev/null
   if q_second < -10
     let write_errors = write_errors + 1
   else
@@ -183,7 +246,7 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let v_plate = -100
   if t_x > 0
     let t_at = t_x + 2n
-    meas tran v_plate find v(xdut.x{$row}.plate) at=$&t_at > /dev/null
+    meas tran v_plate find plate{$row} at=$&t_at > /dev/null
   end
   if v_plate < -10 | vref_level < 0
     let plate_failed = plate_failed + 1

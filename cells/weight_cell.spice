@@ -1,38 +1,40 @@
 * Weight cell: 6T latch, NAND2(Q, X) and the VREF/VSS plate driver on Cu
 
-* Junction areas follow the kit's own layout formula: 0.34 um of diffusion for an
-* end strip, 0.38 um for a strip shared by two fingers, each strip's perimeter.
-* Every device has the minimum length of 0.13 um, for speed and area.
+* Junction areas follow the drawn strips: 0.34 um of diffusion for an end strip,
+* 0.38 um for a strip between two gates, each strip's perimeter. A strip that two
+* devices share is split evenly between them. The generator widens the pull-ups'
+* outer strips to 0.3 um for their contacts. Every device has the minimum length
+* of 0.13 um, for speed and area.
 
 .subckt weight_cell VDD VSS VREF BL BLB WL X COL
 
 * access devices
 * twice the pull-up width so that a write always overpowers the latch
-XMACCESS q WL BL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMACCESS q WL BL VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.057p ps=1.28u pd=0.68u
 * same as its pair
-XMACCESSB qb WL BLB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMACCESSB qb WL BLB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.057p ps=1.28u pd=0.68u
 
 * latch
 * The cell is never read through BL, so the pull-downs need no read margin.
 * small, holds q against coupling from the NAND input
-XMPULLDOWN q qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPULLDOWN q qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.057p ad=0.057p ps=0.68u pd=0.68u
 * same as its pair
-XMPULLDOWNB qb q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPULLDOWNB qb q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.057p ad=0.057p ps=0.68u pd=0.68u
 * minimum width, the weakest device of the write path
-XMPULLUP q qb VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMPULLUP q qb VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0555p ad=0.1005p ps=0.74u pd=1.34u
 * same as its pair
-XMPULLUPB qb q VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMPULLUPB qb q VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.0555p ad=0.1005p ps=0.74u pd=1.34u
 
 * NAND2(q, X)
 * X switches late, so its device sits next to the output.
 * 1 um in the stack keeps the plate PMOS turn-on short against the 2 ns budget
-XMNANDX select_b X stack VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNANDX select_b X stack VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
 * same as the X device of the stack
-XMNANDQ stack q VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNANDQ stack q VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 * turn-off side of the plate drive, which has no timing budget
-XMNANDPX select_b X VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNANDPX select_b X VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.095p ps=1.68u pd=0.88u
 * same as its pair
-XMNANDPQ select_b q VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNANDPQ select_b q VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.095p ps=1.68u pd=0.88u
 
 * plate driver
 * The PMOS sees only 0.6 V of gate drive, so it sits close to threshold at the
@@ -47,13 +49,5 @@ XMPLATEN plate select_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.1
 
 * unit capacitor, top plate on COL
 XCU COL plate cap_cmim w=5u l=5u
-
-* estimated wire loads
-* The plate's via stack from the drivers up to the Metal5 bottom plate, which the kit's
-* cap_cmim leaves to extraction.
-XWPLATE plate VSS cparasitic c=2f
-* X and WL in Metal2 across an estimated 8 um of cell
-XWX X VSS cparasitic c=1.5f
-XWWL WL VSS cparasitic c=1.5f
 
 .ends weight_cell
