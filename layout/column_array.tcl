@@ -1,11 +1,12 @@
 # column_array: 16 weight cells abutted, a dummy unit at each end of the
 # column of units, the write driver on top
 
-# Dummy unit shorted and tied to VSS. The top plate reaches over a Metal5
-# patch beyond the plate's edge (side -1 below the plate, 1 above) and drops
-# on it through TopVia1; Metal4 then runs to the VSS line at x_vss.
+# Dummy unit, drawn by the unit procedure without a strap and tied to VSS.
+# Its top plate reaches over a Metal5 patch beyond the plate's edge (side -1
+# below the plate, 1 above) and drops on it through TopVia1. The bottom-plate
+# contact then runs on Metal4 to the VSS line at x_vss.
 proc column_array_dummy {name y side x_vss} {
-    place $name cap_cmim 0 $y corner w 5 l 5 guard 0
+    unit $name 0 $y 0
     if {$side < 0} {
         set patch [list [expr {$y - 1.1}] $y]
         set via_y [expr {$y - 0.8}]
@@ -18,9 +19,8 @@ proc column_array_dummy {name y side x_vss} {
     paint_box metal5 1.6 [lindex $patch 0] 4.9 [lindex $patch 1]
     paint_box metal6 2.28 [lindex $strap 0] 3.92 [lindex $strap 1]
     paint_box via5 [expr {3.1 - 0.31}] [expr {$via_y - 0.31}] [expr {3.1 + 0.31}] [expr {$via_y + 0.31}]
-    via 4 5 4.5 $via_y
-    hline metal4 4.3 [expr {$x_vss + 0.2}] $via_y 0.2
-    via 3 4 $x_vss $via_y
+    hline metal4 5.65 [expr {$x_vss + 0.2}] [expr {$y + 3.1}] 0.2
+    via 3 4 $x_vss [expr {$y + 3.1}]
 }
 
 proc draw_column_array {} {

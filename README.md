@@ -161,6 +161,50 @@ own through line, and no digital line runs beside or across it; the largest coup
 digital net to COL is 0.03 fF (the reset switch's gate). The array holds 6 × 6 units, 16 of
 them Cf and 20 shorted dummies.
 
+### The column array
+
+The array is drawn too, one script per block: `layout/weight_cell.tcl`, `layout/write_driver.tcl`
+and `layout/column_array.tcl`. `signoff/column_array.toml` holds their DRC and LVS and one row on
+the extracted array alone, the plate error 2 ns after X (at most 0.01 LSB). The column
+configuration lists the array with its layout, so its benches now run on the array's flat
+extraction; the results above predate that and were not rerun.
+
+| Cell | Size | Area |
+|---|---|---|
+| weight_cell | 10.4 × 7.4 um row pitch (its strap reaches 1.2 um into the next row) | 77 um² a row |
+| write_driver | 10.4 × 6.0 um | 62 um² |
+| column_array | 10.4 × 146.8 um | 1 527 um² |
+
+A weight cell holds its Cu at its lower left, drawn by the same `unit` procedure as the feedback
+array's units. The latch is one four-gate NMOS row (BL, q, VSS, qb, BLB) under its two pull-ups,
+and the NAND2 sits beside it with its gates running from NMOS to PMOS, all under the Cu. The
+plate PMOS stands right of the Cu in its own VREF well, because the two wells need 1.8 um of
+p-well between them (NW.b1), and the plate NMOS sits in that gap under the plate contact. Each
+well is between 2.3 and 2.99 um tall or wide: Magic reads a narrower well back from GDS as a
+pnpMPA, and the kit's deck derives a buried layer under a wider one. BL and BLB run down the
+column on Metal2, VDD, VSS and VREF on Metal3, and X and WL enter each row from the left edge
+on Metal3, all under the Metal5 plates. A VSS strip on Metal4 lies under every gap between plates
+where COL's strap crosses it.
+
+Row 0 is at the foot, next to the charge amplifier, and the write driver at the top. The dummy
+units are drawn without a strap and tied to VSS through TopVia1 on a Metal5 patch and their own
+plate contact. The upper one stands 3.3 um above row 15's plate, so that row 15's strap keeps
+TopMetal1 spacing to it, with a VSS shield under that gap. COL leaves row 0's top plate to the
+east, passes the lower dummy on that side over a Metal4 VSS patch, and turns back along the
+array's foot, where its port sits at the unit column's centre (x = 3.1 um, TopMetal1, 2.28 to
+3.92 um wide at y = 0).
+
+| Coupling to COL on the extraction | Budget | Extracted |
+|---|---|---|
+| any X line | 0.05 fF | 0.0011 fF |
+| any WL line | 0.05 fF | none extracted |
+| BL | 0.05 fF | 0.0059 fF |
+| BLB | 0.05 fF | 0.0127 fF |
+| COL wiring to ground | 60 fF | 13.8 fF to the supplies, 9.2 fF more to the 16 plates beside the units |
+
+`tests/faults/array_strap_short.patch` draws the weight cell's strap 5.3 um long, short of the next
+row's top plate; LVS of column_array catches it.
+
 ## Ports
 
 | Pin | Direction | Level | Function |
