@@ -116,6 +116,13 @@ def control_sources(lines, names):
     return out
 
 
+def initial_weights():
+    """.ic lines that pull each latch's low side opposite to the first pattern's bit, on
+    column_array's flat extraction (x0/q is named x0_q there, as in weights_ic.py)."""
+    settings = [f"v(xdut.xarray.x{row}_{'q' if PATTERN >> row & 1 else 'qb'})=0" for row in range(ROWS)]
+    return [".ic " + " ".join(settings[start:start + 4]) for start in range(0, len(settings), 4)]
+
+
 def deck():
     lines, counts_from, end = sequence()
     out = preamble("Whole column in compute mode: write, read each row, write ones, counts 0 to 16 upward and scrambled") + [
@@ -130,6 +137,11 @@ def deck():
         "Xdut " + " ".join(words[:22]),
         "+ " + " ".join(words[22:]) + " rst test out pad column",
         "CPAD pad 0 5p",
+        "",
+        "* Every row starts opposite to the first bit written to it, so every row must flip. Left",
+        "* to the operating point, the latches sit balanced at mid-supply, and on the extracted",
+        "* array the transient then stalled in its first nanosecond.",
+        *initial_weights(),
         "",
         "* next stage: tracks OUT from 5 ns and opens 55 ns into each cycle, where OUT is read",
         "Xnext vdd 0 out smp held sampler",

@@ -46,7 +46,8 @@ XJCOL col 0 cparasitic c=1f
 XJOUT out 0 cparasitic c=6.4f
 XW0 col 0 cparasitic c=5f
 
-.ic v(xarray.x0.q)={vdd} v(xarray.x0.qb)=0
+* row 0's latch on column_array's flat extraction, where x0/q is named x0_q
+.ic v(xarray.x0_qb)=0
 
 .control
 set num_threads=1

@@ -59,9 +59,9 @@ proc draw_weight_cell {} {
     weight_cell_mos XMPLATEN nmos $x_plate_n $y_plate_n 0.5 1
     weight_cell_mos XMPLATEP pmos $x_plate_p $y_plate_p 3 4
 
-    # Wells, taps and rails. Each well is kept between 2.3 and 2.99 um in one
-    # direction: narrower, and Magic reads a well back from GDS as a pnpMPA;
-    # wider, and the deck derives a buried layer under it.
+    # Wells, taps and rails. Each well is at least 2.3 um each way, since Magic
+    # reads a narrower well back from GDS as a pnpMPA, and under 2.99 um one way,
+    # so that the deck derives no buried layer under it.
     paint_box nwell 0.7 2.79 5.22 5.3
     paint_box nwell 7.02 2.95 9.98 7.25
     paint_box metal1 0 0 $width 0.45

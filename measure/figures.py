@@ -113,7 +113,9 @@ def settle(vectors, lsb=LSB, band_lsb=BAND_LSB):
     and for the rising edges also the tail: OUT at the sample instant against OUT 1 us on."""
     time, out, control = vectors["time"], vectors["v(out)"], vectors["v(x0)"]
     band = band_lsb * lsb
-    low, high = control.min(), control.max()
+    # Rest levels come from where the control spends its time, not from its extremes: on the
+    # extracted array the plates kick X about 1.3 mV past its level through the 200 Ohm source.
+    low, high = np.percentile(control, [1, 99])
     tolerance = REST_TOLERANCE * (high - low)
     instants, up = crossings(time, control, midlevel(control))
 

@@ -180,8 +180,8 @@ array's units. The latch is one four-gate NMOS row (BL, q, VSS, qb, BLB) under i
 and the NAND2 sits beside it with its gates running from NMOS to PMOS, all under the Cu. The
 plate PMOS stands right of the Cu in its own VREF well, because the two wells need 1.8 um of
 p-well between them (NW.b1), and the plate NMOS sits in that gap under the plate contact. Each
-well is between 2.3 and 2.99 um tall or wide: Magic reads a narrower well back from GDS as a
-pnpMPA, and the kit's deck derives a buried layer under a wider one. BL and BLB run down the
+well is at least 2.3 um each way, because Magic reads a narrower well back from GDS as a pnpMPA,
+and under 2.99 um one way, so that the kit's deck derives no buried layer under it. BL and BLB run down the
 column on Metal2, VDD, VSS and VREF on Metal3, and X and WL enter each row from the left edge
 on Metal3, all under the Metal5 plates. A VSS strip on Metal4 lies under every gap between plates
 where COL's strap crosses it.
@@ -204,6 +204,11 @@ array's foot, where its port sits at the unit column's centre (x = 3.1 um, TopMe
 
 `tests/faults/array_strap_short.patch` draws the weight cell's strap 5.3 um long, short of the next
 row's top plate; LVS of column_array catches it.
+
+The benches that preload the latches (`weights_*.inc`, the column deck and the network bench)
+name them as in the array's flat extraction, where Xarray's x0/q becomes x0_q, because the
+sign-off tool maps schematic names only below a deck's own instance. They hold only the low side
+at 0 V. Those benches therefore need the extracted array and no longer run with `--schematic`.
 
 ## Ports
 
