@@ -34,7 +34,7 @@ Xnext vdd 0 out smp held sampler
 
 .control
 set num_threads=1
-save v(out) v(x) v(vdd) v(xdut.xamp.xota_cbx)
+save v(out) v(x) v(vdd) v(xdut.xamp_xota_cbx)
 tran 0.1n 1400n
 let x0 = v(x)
 write settle.raw v(out) x0
@@ -43,8 +43,8 @@ write settle.raw v(out) x0
 let plate_low = -1
 let plate_high = 10
 let supply = -1
-meas tran plate_low min v(xdut.xamp.xota_cbx) from=25n to=1400n
-meas tran plate_high max v(xdut.xamp.xota_cbx) from=25n to=1400n
+meas tran plate_low min v(xdut.xamp_xota_cbx) from=25n to=1400n
+meas tran plate_high max v(xdut.xamp_xota_cbx) from=25n to=1400n
 meas tran supply find v(vdd) at=25n
 if supply > 0 & plate_low > -1 & plate_high < 10
   let boost_plate_margin_mv = 1000*(supply - plate_high)

@@ -98,7 +98,7 @@ Cpad PAD VSS 5p
 
 * d_cosim holds RST and TEST low through the operating point, which leaves COL and the
 * boost capacitor's switched plate with no DC path.
-.ic v(xdut.col)={vcm} v(xdut.xamp.xota_cbx)={vdd-0.45}
+.ic v(xdut.col)={vcm} v(xdut.xamp_xota_cbx)={vdd-0.45}
 .include weights_zeros.inc
 
 .option noinit

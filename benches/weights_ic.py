@@ -8,9 +8,8 @@ HERE = Path(__file__).parent
 
 
 def latch_node(row, net):
-    """The node in column_array's flat extraction, where x0/q is named x0_q. The sign-off tool
-    maps schematic names only below the deck's own instance, not inside Xarray."""
-    return f"v(xdut.xarray.x{row}_{net})"
+    """The node in the column's flat extraction, where xarray/x0/q is named xarray_x0_q."""
+    return f"v(xdut.xarray_x{row}_{net})"
 
 
 def preload(low, word):

@@ -14,8 +14,4 @@ Xarray VDD VSS VREF DIN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 W
 Xamp VDD VSS VCM IBIAS RST TEST COL OUT charge_amp
 Xmux VDD VSS TEST OUT PAD test_mux
 
-* wiring between the blocks
-XW0 COL VSS cparasitic c=5f
-XW1 OUT VSS cparasitic c=15f
-XW2 IBIAS VSS cparasitic c=10f
 .ends column

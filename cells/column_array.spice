@@ -1,4 +1,6 @@
 * Column array: write driver and 16 weight cells on COL
+.include weight_cell.spice
+.include write_driver.spice
 
 .subckt column_array VDD VSS VREF DIN
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
