@@ -117,8 +117,8 @@ def control_sources(lines, names):
 
 
 def initial_weights():
-    """.ic lines that pull each latch's low side opposite to the first pattern's bit, on
-    column_array's flat extraction (x0/q is named x0_q there, as in weights_ic.py)."""
+    """.ic lines that pull each latch's low side opposite to the first pattern's bit, on the
+    column's flat extraction (xarray/x0/q is named xarray_x0_q there, as in weights_ic.py)."""
     settings = [f"v(xdut.xarray_x{row}_{'q' if PATTERN >> row & 1 else 'qb'})=0" for row in range(ROWS)]
     return [".ic " + " ".join(settings[start:start + 4]) for start in range(0, len(settings), 4)]
 

@@ -237,3 +237,124 @@ we did with them:
        more at longer L (a lone 12 um device at that corner: 27 nA at 0.13 um, 63 nA at 0.18 um,
        145 nA at 0.3 um), so only a narrower gate, with more on-resistance, would cut it. The mux
        is left as it is, and the finding is in the README.
+
+Review of the drawn core, the model, the logic and the datasheet
+----------------------------------------------------------------
+
+The landing with the drawn charge amplifier, the model and the sequencer's flow was reviewed
+on its clean-clone run: the layout script was read and the cells extracted again, the model
+and the logic were read and thirteen one-line RTL slips were run through the sequencer's
+benches, and about 60 figures of the README and datasheet were compared with the run's
+reports. The whole column was then drawn, and each case below was repaired or is listed in
+``signoff/pending``. Figures marked *extracted* are from ``signoff extract`` of the drawn
+cells at this commit, read as coupling capacitances of the flat netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - COL to OUT carried 12.6 fF beside the 16 feedback units (their own fringe, which the
+       schematic Cu lacked, plus Metal5 straps under TopMetal1 straps, a TopMetal1 patch at
+       COL's drop and COL's Metal2 line across the array); the step read 36.66 to 36.81 mV.
+     - serious
+     - Every Cu and every feedback unit is drawn by one procedure (``unit`` in
+       ``layout/draw.tcl``) with the same TopMetal1 strap and bottom-plate contact. The
+       feedback array's top plates join only north to a TopMetal1 bar, its bottom plates
+       only on Metal4 underneath, and COL lands on the bar by one via stack and ends there.
+       Extracted: 0.571 fF from COL to each array plate, 10.31 fF from COL to OUT, so 1.17 fF
+       lies outside the units, 0.44 fF of it the reset switch's own strips and about 0.7 fF
+       the feedback units' lateral neighbours, which the one-wide array does not have.
+     - row step on the whole extracted column
+   * - OUT's line ran over the bias diode and the tail: IBIAS to OUT 8.8 fF, TAIL to OUT 7.6 fF.
+     - moderate
+     - The middle hv row carries OUT only over its M7 ends, the trunks cross it on Metal4
+       over a VSS shield, M6's trunks stop at the top hv row, and a VSS line runs on the tap
+       between the lower OUT bus and the diode's gate line. Extracted: IBIAS to OUT 0.71 fF,
+       TAIL to OUT 0.17 fF. OUT to SINK reads 60 fF, nearly all of it M7's drain strips
+       beside its own gate fingers; that is the device's own, and the sink's filter is there
+       for it.
+     - rows settle_tail and history on the whole extracted column
+   * - The input pair had one dummy at each end and its inputs left on different layers and
+       sides.
+     - moderate
+     - Two dummies at each end (dummy dummy A B B A dummy dummy); both inputs leave from the top
+       contacts to the right edge on Metal2, A's gates bridged on Metal4 over B's riser.
+       The OTA's schematic lists its 16 supply-tied dummies.
+     - LVS of ota and charge_amp; row offset
+   * - No bench moved the digital lines beside COL.
+     - moderate
+     - ``benches/xcouple.sp`` raises and drops all 16 X lines with every weight at 0 on the
+       whole extracted column. Extracted: COL to any X line 0.0011 fF, to BL 0.006 fF, to BLB
+       0.013 fF, to a WL line none.
+     - row x_coupling
+   * - Antennas were not run; four Ant.b markers (TopMetal1, TopMetal2) on the boost delay's
+       RC node, whose 10 by 10 um cap carries its TopMetal1 plate to two minimum gates.
+     - moderate
+     - A command bench runs the kit's antenna deck on every drawn GDS. The RC node got a
+       gate of 1 by 0.5 um on VSS beside the logic, which brings the ratio under the deck's
+       limit. A kit diode was tried first and stalled every transient that held the boost
+       timing, so it was replaced.
+     - row antenna in ``signoff/column_top.toml``
+   * - The sequencer's bench passed four slips that break the column's timing.
+     - serious
+     - The bench checks the reset length, X at least one clock inside the RST-low window,
+       word lines only with RST high and X low, and DIN held through each pulse. Each slip
+       gave 16, 16, 49 and 1 failures on a scratch copy; a reset held one clock is planted.
+     - row sequencer_bench; fault reset_short
+   * - The model had one settling constant and PAD copied OUT.
+     - serious
+     - A loop per mode (compute, test, reset) from the loop benches, the compute slew from
+       the settle bench, PAD through the mux's R_on into 5 pF; the model's PAD is compared
+       with the tester bench's at each strobe.
+     - rows model and model_pad
+   * - The model stored g0 in volts and took T0 at one level.
+     - moderate
+     - The step is Cu/Cf times the model's VREF input at run time; the loop gain follows
+       OUT's level along its path, from the gain bench's three levels.
+     - pytest at VREF = 0.5 V; row model
+   * - The agreement row compared only at the sample instant.
+     - serious
+     - The model row compares every count 45 ns and 15 ns after X. At 15 ns it is not met;
+       the attempts and the best figures are in the design failures and in
+       ``signoff/pending``. The crossed boost lines are planted against the model row.
+     - row model; fault boost_lines_crossed_model
+   * - A failed loop run still gave a settling constant.
+     - serious
+     - The model bench refuses a loop log with a 'fails' line, no pm_deg or a missing level.
+     - pytest with a failed loop log
+   * - Labels claimed more than the run: twelve rows read 'extracted' that the tool reported
+       on the schematic.
+     - serious
+     - Every block is now drawn and every bench runs on extractions; the README and the
+       datasheet give the tool's own word for each row and state that the extraction is
+       capacitance only and that antennas and metal density are outside the tool's checks.
+     - README and datasheet read against the run's report
+   * - TEST was never toggled at 85 C; ``make levels`` printed a miss and exited 0; the open mux
+       passed 27 nA at ff, 85 C, 1.08 V.
+     - serious
+     - ``benches/test_edge.sp`` raises and drops TEST at every corner with PAD from 0 V and
+       from VDD and holds OUT's recovery and PAD's current. ``make levels`` fails beyond its
+       bound. The 27 nA crossing figure is in ``signoff/pending``: a longer NMOS leaks more in
+       this kit, and two in series still pass 19.5 nA.
+     - rows test_rise_recovery, test_fall_recovery, test_edge_pad_leak; ``make levels``
+   * - No row held the absolute step.
+     - serious
+     - Row step, 37.31 to 37.69 mV, on the whole extracted column; the datasheet's ports table
+       gives the measured step and the transfer plot the error against the ideal line.
+     - row step
+   * - (Review of the plan) The first 3 fF allowed for COL to OUT wiring, with finite loop gain,
+       put the step under the row at slow_hot.
+     - moderate
+     - COL to OUT outside the units held near 1 fF (above).
+     - row step
+   * - (Review of the plan) A nulling-resistor trial after the column was drawn would redraw
+       the charge amplifier and rerun every row.
+     - minor
+     - The trial came first, on the schematic at the four corners, and the OTA was then
+       redrawn once with RZ of about 1 kOhm and Cc of 0.55 pF (design failures, section
+       Stretch settling not reached).
+     - rows settle and settle_stretch, pm_compute, pm_test, pm_reset
