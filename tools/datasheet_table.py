@@ -11,15 +11,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
 
-# Where each bench's figure comes from
-CORE = "extracted charge amplifier, schematic array and mux"
+# Where each bench's figure comes from. The sign-off tool's own word (met, or met on the
+# schematic) stands in the status column beside it.
+COLUMN = "extracted column"
+LEAVES = "extracted leaves, joining loads from the assemblies"
 SOURCES = {
-    "column": CORE, "tester": CORE + ", sequencer in Icarus", "settle": CORE, "offset": CORE,
-    "noise": "extracted leaves, estimate from .noise", "gain": "extracted OTA",
-    "loop_compute": "extracted leaves", "loop_test": "extracted leaves", "loop_reset": "extracted leaves",
-    "switches": "extracted leaves", "plate": "schematic", "mux": "schematic",
-    "model": "model against the extracted core", "logic": "RTL against the model",
-    "flow": "routed sequencer, OpenROAD", "rules": "drawn GDS",
+    "column": COLUMN, "tester": COLUMN + ", sequencer in Icarus", "settle": COLUMN, "offset": COLUMN,
+    "xcouple": COLUMN, "test_edge": COLUMN, "noise": LEAVES + ", estimate from .noise", "gain": "extracted OTA",
+    "loop_compute": LEAVES, "loop_test": LEAVES, "loop_reset": LEAVES,
+    "switches": "extracted leaves", "plate": "extracted array", "mux": "extracted mux",
+    "model": "model against the extracted column", "logic": "RTL against the model",
+    "flow": "routed sequencer, OpenROAD", "rules": "drawn GDS", "antenna": "drawn GDS, kit's antenna deck",
     "sequencer_reset": "RTL in Icarus",
 }
 
@@ -29,10 +31,11 @@ class TableError(Exception):
 
 
 def spec_rows(config):
+    settings = tomllib.loads(config.read_text())
     rows = []
-    for path in [config.with_suffix("").with_suffix(".limits.toml"), config]:
-        rows += tomllib.loads(path.read_text()).get("spec", [])
-    return rows
+    if "include" in settings:
+        rows += tomllib.loads((ROOT / settings["include"]).read_text()).get("spec", [])
+    return rows + settings.get("spec", [])
 
 
 def values(run, config_name):
@@ -146,7 +149,7 @@ def write(lines_by_config, model_lines, run_name, out):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", type=Path, help="build/signoff, holding column/ and charge_amp/")
+    parser.add_argument("run", type=Path, help="build/signoff, holding one folder a configuration")
     parser.add_argument("--name", required=True, help="the run, as the datasheet names it")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet_results.rst")
     arguments = parser.parse_args()
@@ -155,7 +158,10 @@ def main():
         return 1
     try:
         lines = [("Column, signoff/column.toml", table(arguments.run, "column")),
-                 ("Charge amplifier, signoff/charge_amp.toml", table(arguments.run, "charge_amp"))]
+                 ("Charge amplifier, signoff/charge_amp.toml", table(arguments.run, "charge_amp")),
+                 ("Column array, signoff/column_array.toml", table(arguments.run, "column_array")),
+                 ("Test mux, signoff/test_mux.toml", table(arguments.run, "test_mux")),
+                 ("Top assembly, signoff/column_top.toml", table(arguments.run, "column_top"))]
         model_lines = model_table(arguments.run)
     except TableError as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
