@@ -266,3 +266,55 @@ plate for its via stack, 1.5 fF on each row's X and WL across the cell, 2 fF on 
 1 fF on its well net. Between the clean-clone CI runs of 6ff783e and 9324547 every row stayed
 within its limit: the plate error at slow_cold went from 0.0030 to 0.0034 LSB, the history
 figure moved by at most 0.0005 LSB, and the model's largest difference went from 1.05 to 1.06 mV.
+
+A generator edited the instance under its box
+---------------------------------------------
+Moved into one placement procedure, the feedback array kept only one of its 36 units. The
+procedure generated every device at the origin before moving it, and the kit's generator, given
+a box on an instance of the same device, changes that instance instead of adding one. Fix:
+devices placed by a corner or their centre are generated far outside the drawing and then
+moved; devices placed by their own origin keep the old path. The split scripts then wrote GDS
+identical to the single script's, layer by layer.
+
+A kit diode stalled every transient
+-----------------------------------
+The first antenna repair put the kit's dantenna on the boost delay's RC node. Every transient
+that held the boost timing then crawled: the settle deck ran for 18 minutes without finishing,
+against 32 s with the same netlist less the diode. The diode's corner component has no
+junction capacitance behind a series resistance of 486 kOhm, which leaves an internal node that
+the time step cannot settle. Fix: a gate of 1 by 0.5 um on VSS (its source, drain and bulk on
+VSS) adds the gate area that brings the node under the deck's antenna ratio, about 4 fF beside
+the 150 fF cap.
+
+PMOS read back as a pnp
+-----------------------
+The weight cell's first VDD well was 1.76 um tall, and Magic reads a well of under about
+2.28 um from GDS as a pnpMPA, so LVS found a pnp where the schematic has PMOS devices. Fix: the
+well is 2.51 um tall, still under the 2.99 um at which the kit's deck adds a buried layer.
+
+Dummy top plates open
+---------------------
+The array's end dummies were shorted top to bottom by a 0.42 um TopVia1 box, which wrote no cut,
+so their top plates floated. Fix: a 0.62 um box, as the feedback array's dummies use.
+
+Column bench stopped at its first nanosecond
+--------------------------------------------
+On the extracted array the column bench stopped at 1.13 ns with "timestep too small": every latch
+started balanced at 0.573 V, because the extracted netlist's latch nodes carry other names than
+the schematic's and the bench's preloads no longer reached them. Fix: the preloads name the flat
+nets of the extraction (xarray_x0_q), and the column deck starts every latch opposite to the first
+bit it writes. Naming both the schematic and the flat nodes was tried first and voided the runs,
+because ngspice warns of an initial condition on a node that does not exist.
+
+Settle measure refused the plates' kick on X
+--------------------------------------------
+With the drawn array the plates kick X 1.3 mV above 1.2 V through the bench's 200 Ohm source,
+which broke the rest tolerance that the settle measure took from X's maximum. Fix: X's rest levels
+come from percentiles of the waveform.
+
+Model ran ahead of the ramp
+---------------------------
+The ramp comparison started the model's X 0.1 ns before the deck's X crossed mid-supply, about
+2.2 mV at count 16 fifteen nanoseconds after X, and the model began before the bench had set VCM,
+so it rang up from 0 V and count 0 read 5.4 mV off. Fix: the model's X starts at 20.1 ns and the
+model waits one step for VCM.
