@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import klayout.rdb as rdb
 
 # the deck takes about 4 s on the charge amplifier; a hung run fails the bench
@@ -62,16 +63,39 @@ def run(gds, work, python):
     return markers(reports[0])
 
 
+def drawn_cells(netlist, gds_dir):
+    """Every cell with its own GDS in gds_dir inside the hierarchy of the netlist's drawn subcircuits."""
+    if not netlist.is_file():
+        raise AntennaError(f"{netlist}: no such netlist")
+    tops = [words[1] for words in (line.split() for line in netlist.read_text(errors="replace").splitlines())
+            if len(words) > 1 and words[0].lower() == ".subckt" and (gds_dir / f"{words[1]}.gds").is_file()]
+    if not tops:
+        raise AntennaError(f"{netlist}: no subcircuit has a layout in {gds_dir}")
+    found = []
+    for top in tops:
+        layout = db.Layout()
+        layout.read(str(gds_dir / f"{top}.gds"))
+        names = [layout.cell(index).name for index in layout.top_cell().called_cells()] + [top]
+        found += [gds_dir / f"{name}.gds" for name in names if (gds_dir / f"{name}.gds").is_file()]
+    return sorted(set(found))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds", nargs="+", type=Path)
+    parser.add_argument("gds", nargs="+", type=Path, help="GDS files, or the folder of GDS files with --netlist")
+    parser.add_argument("--netlist", type=Path, help="the simulated netlist, whose drawn subcircuits name the cells")
     parser.add_argument("--work", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", "build/antenna")))
     parser.add_argument("--python", default=os.environ.get("PYTHON_EXE", sys.executable))
     args = parser.parse_args(argv)
 
     total = 0
     try:
-        for gds in args.gds:
+        paths = args.gds
+        if args.netlist:
+            if len(args.gds) != 1 or not args.gds[0].is_dir():
+                raise AntennaError("with --netlist, give the one folder that holds the GDS files")
+            paths = drawn_cells(args.netlist, args.gds[0])
+        for gds in paths:
             counts = run(gds, args.work, args.python)
             found = sum(counts.values())
             total += found
