@@ -248,7 +248,8 @@ def main():
             raise BenchError(f"loop_{mode} runs at {sorted(loops[mode])} V, the model needs {list(levels)} V")
     settle = read_vectors(folder / "settle.raw", ["v(out)", "v(x0)"])
     slew = model.slew_rates(settle["time"], settle["v(out)"], settle["v(x0)"])
-    values = model.parameters(network, gain, loops, offset, mux_sweep(folder), slew)
+    shape = model.fall_shape(settle["time"], settle["v(out)"], settle["v(x0)"])
+    values = model.parameters(network, gain, loops, offset, mux_sweep(folder), slew, shape)
     parameters_path = folder / "column.params"
     parameters_path.write_text(model.parameter_file(values))
 

@@ -104,11 +104,12 @@ LOOP_MODES = {"compute": LEVELS, "test": LEVELS, "reset": RESET_LEVELS}
 PAD_PF = 5.0
 
 
-def parameters(network, gain, loops, offset, mux_ron, slew):
+def parameters(network, gain, loops, offset, mux_ron, slew, shape):
     """The model's parameters from the network, gain, loop, offset, mux and settle runs.
 
     loops holds each mode's {level: (crossover, margin)}, mux_ron the mux's on-resistance at
-    LEVELS in Ohm, and slew the compute-mode slopes of OUT in V/ns ('fall' and 'rise')."""
+    LEVELS in Ohm, slew the compute-mode slopes of OUT in V/ns ('fall' and 'rise'), and shape
+    the kick and slew delay of the settle run's falling edge (see fall_shape)."""
     step_v, feedback_ff = step_per_count(network["unit_fc"], network["feedback_fc"], network["swing_v"])
     beta = feedback_factor(feedback_ff, network["col_total_ff"])
     values = {
@@ -132,6 +133,8 @@ def parameters(network, gain, loops, offset, mux_ron, slew):
     for level in LEVELS:
         values[f"mux_ron_{level_key(level)}_ohm"] = mux_ron[level]
     values["pad_pf"] = PAD_PF
+    values["feedthrough_v"] = shape["feedthrough_v"]
+    values["slew_delay_ns"] = shape["slew_delay_ns"]
     return values
 
 
@@ -148,6 +151,8 @@ def summary(values, network, vref):
             settling_constant(1e6 * values[f"crossover_{mode}_{level_key(level)}_mhz"],
                               values[f"margin_{mode}_{level_key(level)}_deg"]) for level in levels)
     figures["slew_fall_v_per_us"] = 1e3 * values["slew_fall_v_per_ns"]
+    figures["feedthrough_mv"] = 1e3 * values["feedthrough_v"]
+    figures["slew_delay_ns"] = values["slew_delay_ns"]
     figures["slew_rise_v_per_us"] = 1e3 * values["slew_rise_v_per_ns"]
     figures["mux_ron_max_ohm"] = max(values[f"mux_ron_{level_key(level)}_ohm"] for level in LEVELS)
     figures["feedback_ff"] = abs(network["feedback_fc"]) / network["swing_v"]
@@ -166,14 +171,15 @@ def mux_resistance(levels_v, ron_ohm):
     return {level: float(np.interp(level, levels_v[order], ron_ohm[order])) for level in LEVELS}
 
 
-def slope_toward(time, out, start, stop, direction, span=1e-9):
+def steepest_span(time, out, start, stop, direction, span=1e-9):
     """Largest mean slope of out over any span inside start..stop, in V/ns, taken positive in
-    the given direction (-1 for a falling OUT)."""
+    the given direction (-1 for a falling OUT), with the middle of that span in s."""
     grid = np.arange(start, stop - span, 0.05e-9)
     if grid.size == 0:
         raise MeasureError("the slope window is shorter than its span")
     rise = direction * (np.interp(grid + span, time, out) - np.interp(grid, time, out))
-    return float(rise.max() / span * 1e-9)
+    best = int(np.argmax(rise))
+    return float(rise[best] / span * 1e-9), float(grid[best] + span / 2)
 
 
 # the settle bench's steps hold for 1 us; the slope is read in their first 40 ns
@@ -188,8 +194,39 @@ def slew_rates(time, out, control):
         raise MeasureError("the settle run has no rising and falling edge of X")
     up = instants[rising][0]
     down = instants[~rising][0]
-    return {"fall": slope_toward(time, out, up, up + SLEW_WINDOW, -1),
-            "rise": slope_toward(time, out, down, down + SLEW_WINDOW, +1)}
+    return {"fall": steepest_span(time, out, up, up + SLEW_WINDOW, -1)[0],
+            "rise": steepest_span(time, out, down, down + SLEW_WINDOW, +1)[0]}
+
+
+# The settle run steps every row at once. The kick through Cf peaks within a few ns of X, and
+# OUT is read 0.2 ns before X to stay clear of the edge's own coupling.
+SETTLE_COUNT = 16
+KICK_WINDOW = 4e-9
+BEFORE_EDGE = 0.2e-9
+
+
+def fall_shape(time, out, control):
+    """OUT's kick per count through Cf and the delay of its falling slew, from the settle run's
+    0-to-16 edge of X.
+
+    The kick is OUT's peak after the edge less OUT before it. The delay is the time from the
+    edge to where the line through the steepest 1 ns of the fall crosses the peak's level,
+    which is what a slew that builds up as 1 - exp(-t/delay) from the peak would give."""
+    instants, rising = crossings(time, control, 0.5 * (control.min() + control.max()))
+    if not rising.any():
+        raise MeasureError("the settle run has no rising edge of X")
+    edge = instants[rising][0]
+    before = float(value_at(time, out, edge - BEFORE_EDGE))
+    peak = float(np.interp(np.arange(edge, edge + KICK_WINDOW, 0.01e-9), time, out).max())
+    if not peak > before:
+        raise MeasureError("OUT does not rise through Cf after the settle run's edge of X")
+    slope, middle = steepest_span(time, out, edge, edge + SLEW_WINDOW, -1)
+    if not slope > 0:
+        raise MeasureError("OUT does not fall after the settle run's edge of X")
+    delay = middle - (peak - float(np.interp(middle, time, out))) / (slope * 1e9) - edge
+    if not delay > 0:
+        raise MeasureError(f"the settle run's slew line crosses the kick's peak {-1e9 * delay:.2f} ns before X")
+    return {"feedthrough_v": (peak - before) / SETTLE_COUNT, "slew_delay_ns": float(delay * 1e9)}
 
 
 LOOP_POINT = re.compile(r"^at (\S+): phase margin (\S+) deg, crossover (\S+) Hz$")

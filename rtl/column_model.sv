@@ -2,10 +2,11 @@
 
 // Real-number model of one column. The weight latches follow DIN while their word line is
 // high, and n counts the rows whose weight and activation are both high. OUT is driven by a
-// two-pole loop whose integrator is slew-limited, with the crossover and margin of the mode
-// it is in (compute, test or reset), towards VCM + Vos in reset and towards the level that n
-// plates of VREF Cu/Cf reach through the loop's finite gain otherwise. PAD follows OUT through
-// the mux's on-resistance into the pad while TEST is high, and holds while it is low.
+// two-pole loop with the crossover and margin of the mode it is in (compute, test or reset),
+// towards VCM + Vos in reset and towards the level that n plates of VREF Cu/Cf reach through
+// the loop's finite gain otherwise. Each change of n first kicks OUT through Cf, and OUT's
+// slope is then held to the output stage's slew. PAD follows OUT through the mux's
+// on-resistance into the pad while TEST is high, and holds while it is low.
 module column_model (
     input  real         vdd,
     input  real         vss,
@@ -51,9 +52,13 @@ module column_model (
     real slew_rise;
     real mux_ron[LEVELS];          // Ohm
     real pad_capacitance;          // pF
+    real feedthrough;              // OUT's kick per count at an edge of X, V
+    real slew_delay;               // time for the falling slew to build up after an edge, ns
 
     logic [ROWS-1:0] weight;
     int              count;
+    int              previous_count;
+    real             edge_time;
     int              mode;
     real             target;
     real             integrator;
@@ -124,10 +129,12 @@ module column_model (
         slew_fall       = lookup(file, "slew_fall_v_per_ns");
         slew_rise       = lookup(file, "slew_rise_v_per_ns");
         pad_capacitance = lookup(file, "pad_pf");
+        feedthrough     = lookup(file, "feedthrough_v");
+        slew_delay      = lookup(file, "slew_delay_ns");
         $fclose(file);
         if (capacitor_ratio <= 0.0 || feedback_factor <= 0.0 || feedback_factor > 1.0 ||
-            slew_fall <= 0.0 || slew_rise <= 0.0 || pad_capacitance <= 0.0)
-            $fatal(1, "column_model: ratio, feedback factor, slew and pad capacitance must be positive");
+            slew_fall <= 0.0 || slew_rise <= 0.0 || pad_capacitance <= 0.0 || slew_delay <= 0.0)
+            $fatal(1, "column_model: ratio, feedback factor, slew, slew delay and pad capacitance must be positive");
         for (int index = 0; index < LEVELS; index++)
             if (mux_ron[index] <= 0.0)
                 $fatal(1, "column_model: the mux resistance must be positive");
@@ -211,28 +218,22 @@ module column_model (
         return by_level(second_pole[base], second_pole[base + 1], second_pole[base + 2], level);
     endfunction
 
-    // The integrator slews at the tail's current into the compensation. That current over
-    // K/beta is one figure for every mode, since both scale with the compensation alone.
+    // The slew in another mode is scaled with K/beta, as both follow the compensation alone
     function automatic real slew_scale(input int which, input real level);
         real beta_mode;
         beta_mode = which == RESET ? 1.0 : feedback_factor;
         return (rate_at(which, level) / beta_mode) / (rate_at(COMPUTE, level) / feedback_factor);
     endfunction
 
-    // Output current of a square-law input pair over its tail current, for a drive x that is
-    // its small-signal current over the tail current. It is fully switched beyond sqrt(2).
-    function automatic real pair_current(input real drive);
-        if (drive >= 1.41421356)
-            return 1.0;
-        if (drive <= -1.41421356)
-            return -1.0;
-        return drive * $sqrt(1.0 - drive * drive / 4.0);
+    // The falling slew is the sink's current into OUT. M6 hands that current over to the sink
+    // only as the first stage lifts its gate, so the limit builds up over slew_delay.
+    function automatic real fall_limit(input int which, input real level, input real since_edge);
+        return slew_fall * slew_scale(which, level) * (1.0 - $exp(-since_edge / slew_delay));
     endfunction
 
     initial begin
-        real limit;
-        real scale;
-        real pole;
+        real follow;
+        real step;
         real mux;
         out = 0.0;
         pad = 0.0;
@@ -242,12 +243,29 @@ module column_model (
         retarget();
         out = vcm + offset;
         integrator = out;
+        previous_count = count;
+        edge_time = $realtime;
         forever begin
-            scale = slew_scale(mode, out);
-            limit = (out > target ? slew_fall : slew_rise) * scale;
-            integrator -= limit * pair_current(rate_at(mode, out) * (out - target) / limit) * UPDATE;
-            pole = pole_at(mode, out);
-            out = integrator + (out - integrator) * $exp(-pole * UPDATE);
+            // kick through Cf
+            if (count != previous_count && mode != RESET) begin
+                out += (count - previous_count) * feedthrough;
+                edge_time = $realtime;
+            end
+            previous_count = count;
+
+            // loop, with OUT's slope held to the slew
+            integrator -= rate_at(mode, out) * (out - target) * UPDATE;
+            follow = 1.0 - $exp(-pole_at(mode, out) * UPDATE);
+            step = (integrator - out) * follow;
+            if (step < -fall_limit(mode, out, $realtime - edge_time) * UPDATE)
+                step = -fall_limit(mode, out, $realtime - edge_time) * UPDATE;
+            else if (step > slew_rise * slew_scale(mode, out) * UPDATE)
+                step = slew_rise * slew_scale(mode, out) * UPDATE;
+            // The integrator is put back where the loop gives this step, so that it does not
+            // wind up while OUT is held to the slew.
+            integrator = out + step / follow;
+            out += step;
+
             if (test === 1'b1) begin
                 mux = 1e-3 * by_level(mux_ron[0], mux_ron[1], mux_ron[2], out) * pad_capacitance;
                 pad = out + (pad - out) * $exp(-UPDATE / mux);

@@ -147,6 +147,28 @@ def test_slew_of_a_limited_step():
     assert slew["rise"] == pytest.approx(0.08, rel=1e-3)
 
 
+def kicked_edge(kick, delay_ns, slew_v_per_ns=0.05):
+    """A 0-to-16 edge of X at 20 ns: OUT kicks up by kick, then falls from there with a slew
+    that builds up as 1 - exp(-t/delay) and stops at 0.25 V."""
+    time = np.arange(0, 200e-9, 0.01e-9)
+    control = np.clip((time - 20e-9) / 0.2e-9, 0, 1) * 1.2
+    after = np.maximum(time - 20.1e-9, 0) * 1e9
+    fall = slew_v_per_ns * (after - delay_ns * (1 - np.exp(-after / delay_ns)))
+    out = np.where(time < 20.1e-9, 0.85, np.maximum(0.85 + kick - fall, 0.25))
+    return time, out, control
+
+
+def test_fall_shape_of_a_kicked_edge():
+    shape = model.fall_shape(*kicked_edge(0.08, 1.5))
+    assert shape["feedthrough_v"] == pytest.approx(0.005, rel=1e-3)
+    assert shape["slew_delay_ns"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_fall_shape_needs_the_kick():
+    with pytest.raises(MeasureError, match="does not rise"):
+        model.fall_shape(*kicked_edge(0.0, 1.5))
+
+
 def test_compare_finds_the_worst_count_and_sign():
     transistor = 0.85 - 0.0367 * np.arange(17)
     modelled = transistor.copy()
@@ -178,7 +200,8 @@ def block_figures():
              "test": {0.25: (1.0e7, 75.0), 0.55: (1.0e7, 75.0), 0.85: (0.9e7, 76.0)},
              "reset": {0.85: (4.0e7, 60.0)}}
     mux = {0.25: 1200.0, 0.55: 1800.0, 0.85: 1500.0}
-    return network, gain, loops, {"offset_mv": -1.5}, mux, {"fall": 0.05, "rise": 0.09}
+    shape = {"feedthrough_v": 0.005, "slew_delay_ns": 1.2}
+    return network, gain, loops, {"offset_mv": -1.5}, mux, {"fall": 0.05, "rise": 0.09}, shape
 
 
 def test_parameters_from_block_figures():
@@ -192,6 +215,7 @@ def test_parameters_from_block_figures():
     assert "crossover_reset_025_mhz" not in values
     assert values["slew_fall_v_per_ns"] == 0.05
     assert values["mux_ron_055_ohm"] == 1800.0
+    assert values["slew_delay_ns"] == 1.2
     text = model.parameter_file(values)
     assert text.splitlines()[0].startswith("capacitor_ratio 0.0625")
     summary = model.summary(values, block_figures()[0], 0.6)
