@@ -318,3 +318,32 @@ The ramp comparison started the model's X 0.1 ns before the deck's X crossed mid
 2.2 mV at count 16 fifteen nanoseconds after X, and the model began before the bench had set VCM,
 so it rang up from 0 V and count 0 read 5.4 mV off. Fix: the model's X starts at 20.1 ns and the
 model waits one step for VCM.
+
+Model misses inside the settling
+--------------------------------
+The model row now compares every count 45 ns after X, as before, and 15 ns after X, inside the
+settling. At 45 ns the model agrees within 0.14 to 0.31 mV. At 15 ns it misses the 3 mV row at
+every corner, worst at count 16, where OUT is still falling through a 0.6 V step and 0.1 ns of
+edge timing is worth about 2.7 mV. Each attempt keeps the parameters from block runs at the same
+corner; none is fitted to the ramp. The figures are the largest difference at 15 ns, at typical,
+slow_hot, slow_cold and fast_cold, from ``signoff sim`` of the model bench on the drawn column.
+
+- One settling constant from the compute loop, as landed before: 13.9, 18.2, 24.3 and 19.1 mV.
+- A hard slew clamp: -8.4 mV at typical, the only corner run.
+- The input pair's square-law current as the slew limit: 5.4 mV at typical once the ramp's X
+  timing was corrected.
+- A loop per mode, each a two-pole loop from its bench's crossover and margin, slew from the
+  settle bench's steepest 1 ns: 8.2, 39.3, 30.5 and 15.3 mV in the sign-off run of this change.
+- The kick through Cf at X (OUT jumps 77 to 90 mV before it falls) read from the settle edge,
+  with and without OUT's lag while the pair is switched: 47 to 51 mV at typical, 2.6 mV at
+  slow_cold, so the kick alone overshoots the fast corners.
+- A linear integrator under a fall limit that builds up as 1 - exp(-t/tau) after the edge, tau
+  read from the settle edge, with the kick: 6.7, 20.7, 11.9 and 10.8 mV. This is the model now.
+- The same with a 0.2 ns dead time, or with the second pole scaled by M6's share of the current:
+  worse at the worst corner or stalled.
+
+Two effects stay out of the model. In the ramp the next stage reconnects its 0.5 pF 5 ns before
+X, holding the previous count's level, so at count 16 the ramp sits 5.7 to 8.9 mV above the
+settle bench's edge at 15 ns; even a copy of the settle edge would miss the row. The end of the
+fall undershoots by 10 to 28 mV in the transistors, by corner, and no loop-bench figure predicts
+it. The row stays missed and is listed in ``signoff/pending`` with its best figure.
