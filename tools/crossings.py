@@ -10,13 +10,21 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tools/crossings.toml"
 CORNERS = ["fast_hot_low", "slow_cold_bcs", "fast_cold_wcs"]
 BENCHES = ["gain", "loop_compute", "loop_test", "loop_reset", "loop_reset_unboosted", "settle", "offset", "plate", "mux",
-           "switches", "column"]
+           "switches", "test_edge", "column"]
 RECORD = ROOT / "doc" / "crossings.txt"
+
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SystemExit("crossings: git cannot name the commit")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def main():
     lines = [
-        f"Corner crossings, run by tools/crossings.py on {datetime.date.today()} (the charge amplifier from its extracted layout, the array and the mux from their schematics).",
+        f"Corner crossings, run by tools/crossings.py on {datetime.date.today()} at commit {commit()} (every block from its extracted layout).",
         f"Configuration {CONFIG}; benches {', '.join(BENCHES)}.",
         "",
     ]
