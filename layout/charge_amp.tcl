@@ -15,7 +15,8 @@ proc draw_charge_amp {} {
     set switch_y 50.9
     set array_x [expr {$ota_right + 5.2}]
     set array_y 39.5
-    set width [expr {$array_x + 43.2}]
+    set array_width 53.2
+    set width [expr {$array_x + $array_width}]
     place Xboost boost_timing 0 $boost_y corner 270h
     place Xota ota $ota_x 0 corner
     place Xrst reset_switch $switch_x $switch_y corner
@@ -32,7 +33,7 @@ proc draw_charge_amp {} {
     set col_drop_x [expr {$array_x + 3.1}]
     set col_drop_y [expr {$array_y + 37.5}]
     set bar_y $col_drop_y
-    set array_out_x [expr {$array_x + 35.45}]
+    set array_out_x [expr {$array_x + ($array_width - 6.2) * 0.8 + 5.85}]
     set switch_col_x [expr {$switch_x + 1.06}]
     set switch_out_x [expr {$switch_x + 1.57}]
     set switch_rst_y [expr {$switch_y + 1.9}]

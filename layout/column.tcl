@@ -6,7 +6,7 @@ proc draw_column {} {
 
     # Leaf origins. The array's unit column sits over the COL bar, so COL drops
     # straight onto it on TopMetal1. The mux faces OUT across a 1 um gap.
-    set amp_width 232.6
+    set amp_width 242.6
     set amp_height 80.1
     set array_x 206.9
     set array_y 81.3
