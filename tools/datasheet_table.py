@@ -94,10 +94,18 @@ def table(run, config_name):
     return lines
 
 
-MODEL_FIGURES = [("step_per_count_mv", "Step per count g0", "mV"), ("offset_mv", "Offset at count 0, Vos", "mV"),
-                 ("loop_gain", "Loop gain at DC, T0", ""), ("settling_ns", "Settling constant", "ns"),
+MODEL_FIGURES = [("step_per_count_mv", "Step per count, Cu/Cf times VREF", "mV"), ("offset_mv", "Offset at count 0, Vos", "mV"),
+                 ("loop_gain", "Loop gain at DC, OUT at 0.55 V", ""),
+                 ("settling_compute_ns", "Slowest settling constant, compute", "ns"),
+                 ("settling_test_ns", "Slowest settling constant, test", "ns"),
+                 ("settling_reset_ns", "Slowest settling constant, reset", "ns"),
+                 ("slew_fall_v_per_us", "Falling slew", "V/us"), ("feedthrough_mv", "Kick through Cf per count", "mV"),
+                 ("slew_delay_ns", "Build-up of the slew", "ns"), ("mux_ron_max_ohm", "Mux R_on, largest", "Ohm"),
                  ("feedback_ff", "Cf, with its wiring", "fF"), ("col_total_ff", "COL's total capacitance", "fF"),
-                 ("error_mv", "Largest difference from the transistors", "mV"), ("worst_count", "at count", "")]
+                 ("sample_error_mv", "Largest difference 45 ns after X", "mV"),
+                 ("settling_error_mv", "Largest difference 15 ns after X", "mV"),
+                 ("pad_strobe_error_mv", "Largest PAD difference at the strobes", "mV"),
+                 ("worst_count", "at count", "")]
 
 
 def model_table(run):
