@@ -265,9 +265,10 @@ cells at this commit, read as coupling capacitances of the flat netlist.
        ``layout/draw.tcl``) with the same TopMetal1 strap and bottom-plate contact. The
        feedback array's top plates join only north to a TopMetal1 bar, its bottom plates
        only on Metal4 underneath, and COL lands on the bar by one via stack and ends there.
-       Extracted: 0.571 fF from COL to each array plate, 10.31 fF from COL to OUT, so 1.17 fF
-       lies outside the units, 0.44 fF of it the reset switch's own strips and about 0.7 fF
-       the feedback units' lateral neighbours, which the one-wide array does not have.
+       The feedback array's columns stand 9.4 um apart, against 7.4 um for its rows and the
+       array's rows. Extracted: 0.571 fF from COL to each array plate beside the Cu model,
+       10.03 fF from COL to OUT in the charge amplifier, so 0.88 fF lies outside the units,
+       0.44 fF of it the reset switch's own strips.
      - row step on the whole extracted column
    * - OUT's line ran over the bias diode and the tail: IBIAS to OUT 8.8 fF, TAIL to OUT 7.6 fF.
      - moderate
@@ -349,7 +350,7 @@ cells at this commit, read as coupling capacitances of the flat netlist.
    * - (Review of the plan) The first 3 fF allowed for COL to OUT wiring, with finite loop gain,
        put the step under the row at slow_hot.
      - moderate
-     - COL to OUT outside the units held near 1 fF (above).
+     - COL to OUT outside the units held under 1 fF (above).
      - row step
    * - (Review of the plan) A nulling-resistor trial after the column was drawn would redraw
        the charge amplifier and rerun every row.

@@ -347,3 +347,13 @@ X, holding the previous count's level, so at count 16 the ramp sits 5.7 to 8.9 m
 settle bench's edge at 15 ns; even a copy of the settle edge would miss the row. The end of the
 fall undershoots by 10 to 28 mV in the transistors, by corner, and no loop-bench figure predicts
 it. The row stays missed and is listed in ``signoff/pending`` with its best figure.
+
+COL to OUT beside the feedback units
+------------------------------------
+With the feedback array's units at 7.4 um both ways, the extracted charge amplifier carried
+10.30 fF from COL to OUT, 1.16 fF more than sixteen times the 0.571 fF that each Cu of the array
+carries beside its model, against the 1 fF allowed outside the units. The reset switch's own
+strips gave 0.44 fF of it. The rest came from the feedback units' side neighbours: a top plate
+1.2 um from the next unit's bottom plate, which the one-wide array never has. Fix: the feedback
+array's columns stand 9.4 um apart (rows stay at 7.4 um), and the extraction reads 10.03 fF, so
+0.88 fF lies outside the units. Columns at 8.4 um gave 0.96 fF.
