@@ -27,8 +27,10 @@ transfer at the pad.
       |   driver, Cu)                    |         |  boost_timing              |
       +----------------------------------+         +----------------------------+
 
-The charge amplifier is drawn and extracted. The weight cells, the write driver and the test
-mux are simulated from their schematics.
+Every block is drawn, and every figure below is taken on extractions: the whole column's flat
+extraction for the benches that place the column, and the extracted leaves, with the joining
+wires' loads measured on the assemblies, for the gain and loop benches. The extraction is
+capacitance only.
 
 How it works
 ------------
@@ -40,7 +42,8 @@ virtual ground. The next stage samples OUT 45 ns after X. X falls, OUT returns n
 closes the loop again.
 
 The OTA is a two-stage Miller amplifier. An lv NMOS pair with an lv PMOS mirror feeds a common-
-source lv PMOS stage with Cc = 0.65 pF, and the tail and sink are hv NMOS devices mirrored from
+source lv PMOS stage with Cc = 0.55 pF in series with RZ, an rppd of about 1 kOhm that moves
+the zero of Cc into the left half-plane, and the tail and sink are hv NMOS devices mirrored from
 the 10 uA IBIAS. The loop has to be stable in three settings: compute mode (feedback factor about
 0.45, 0.5 pF on OUT), test mode (the 5 pF pad behind the mux) and reset (feedback factor 1). A
 1.2 pF boost capacitor is switched beside Cc whenever RST or TEST is high, and it opens 2 to
@@ -91,7 +94,8 @@ Ports
    * - OUT
      - analog out
      - 0.25 to 0.85 V
-     - 0.85 V − n × 37.5 mV into 0.5 pF
+     - 0.85 V − n × step into 0.5 pF; the step measures 37.41 to 37.45 mV on the whole
+       extracted column (row step), against VREF/16 = 37.5 mV
    * - PAD
      - analog out
      - 0.25 to 0.85 V
@@ -154,6 +158,11 @@ The next stage must not connect its held capacitor during reset. Its charge then
 compute loop holds OUT, where it leaves no trace on COL. Weights are written with RST high and X
 low: DIN is set and WL[i] is pulsed for 20 ns.
 
+Whatever drives the column must keep these rules, which the sequencer's bench checks on every
+edge: RST stays high for at least 20 ns between counts; X rises at least 10 ns after RST falls and
+falls at least 10 ns before RST rises again; a word line is high only while RST is high and every
+X is low; and DIN holds its level from before a word line rises until after it falls.
+
 In test mode the sequencer holds TEST high and runs from a 100 MHz clock. It writes ones into
 the rows one word line at a time (DIN set one clock ahead, each word line high two clocks),
 then for each count n from 0 to 16 it releases RST, raises X[n-1:0], strobes the tester 32
@@ -163,30 +172,32 @@ clocks, and the whole test about 7.8 us.
 Results
 -------
 
-Every figure below comes from one sign-off run of both configurations, named at the head of the
-tables. "Extracted" means that the charge amplifier, or the leaves that a bench places, are the
-netlists that Magic extracted from the drawn GDS. The status column is the sign-off tool's own
-wording. Its "on the schematic" means that some cell of that bench, the weight cells and the mux,
-is still a schematic.
+Every figure below comes from one sign-off run of every configuration, named at the head of the
+tables. "Extracted" means the netlists that Magic extracted from the drawn GDS, capacitance
+only: the whole column for the benches that place it, the array, the mux and the charge
+amplifier's leaves for the benches that place those. The status column is the sign-off tool's
+own wording. Antennas are outside the tool's checks and are run by the project's own bench on
+the kit's deck; metal density is not run.
 
 .. include:: datasheet_results.rst
 
 Three figures need a word. The noise is an estimate: ngspice has no periodic noise analysis, so
 two ``.noise`` runs give the sample frozen at reset release and the amplifier's own noise in
-compute mode. The step per count at the sample is about 2 % under 37.5 mV, because the drawn
-feedback array carries about 13 fF of wiring between COL and OUT beside its sixteen units (Cf of
-625.4 fF against sixteen units of 38.3 fF in the model bench's network at typical), and at count
-16 that uses about 0.3 LSB of the function rows' 0.5 LSB. The stretch settling row
-(25 ns) is missed at slow_hot, with three attempts recorded in the design failures.
+compute mode. The step per count is 0.2 % under VREF/16, because 0.88 fF lies between COL and
+OUT outside the sixteen feedback units (half of it the reset switch's own strips) and finite
+loop gain takes the rest; every unit, in the array and in Cf alike, carries the same
+fringe of about 0.57 fF beside its model, because both are drawn by one procedure. The model
+row is missed 15 ns after X, inside the settling, and is listed with its attempts as an open
+point below.
 
 Curves
 ------
 
 .. figure:: transfer.png
 
-   The 17-count transfer at the sample instant, transistors (dots, the model bench's ramp) and
-   model (lines), and the INL of the column bench's upward counts after an endpoint fit (dotted:
-   the model's, which is zero by construction).
+   OUT at the sample instant against the ideal line 0.85 V − n · VREF/16, from the column bench;
+   the INL of the same levels after an endpoint fit; and the model against the transistor ramp
+   45 ns (solid) and 15 ns (dotted) after X, with the ±3 mV of the model row.
 
 .. figure:: loop_gain.png
 
@@ -203,37 +214,46 @@ Curves
 
    Output offset at count 0 after reset, 30 mismatch samples a corner.
 
-.. figure:: charge_amp_layout.png
+.. figure:: column_layout.png
 
-   The drawn charge amplifier: the OTA with its bias diode, the feedback array of 16 units and
-   20 dummies, the reset switch and the boost timing.
+   The drawn column: the array of 16 weight cells standing on the charge amplifier's feedback
+   array, the OTA with its bias diode, the reset switch, the boost timing and the test mux
+   beside OUT.
 
 The model
 ---------
 
-``rtl/column_model.sv`` is a real-number SystemVerilog model with the column's ports. Its OUT
-settles with one time constant towards
+``rtl/column_model.sv`` is a real-number SystemVerilog model with the column's ports. For n
+active products OUT heads towards
 
 .. code-block:: text
 
-    OUT(n, t) = VCM + Vos - n · g0 · T0/(1 + T0) · (1 - exp(-t/τ))
+    OUT(n) = VCM + Vos - n · (Cu/Cf) · VREF · T/(1 + T)
 
-after each edge of X, and towards VCM + Vos during reset. PAD follows OUT while TEST is high.
-The four parameters come from a file, one set per corner, which the model bench writes from
-block runs at that corner:
+where VREF is the model's input at run time and the loop gain T follows OUT's level along its
+path, from the gain bench at 0.25, 0.55 and 0.85 V. Each mode has its own loop: a two-pole loop
+built from the compute, test or reset loop bench's crossover and phase margin. At X's edge OUT
+first takes the kick that the plates give through Cf, then falls no faster than the settle
+bench's steepest slope, a limit that builds up with the time constant that the settle edge
+shows. PAD follows OUT through the mux's R_on, from the mux bench, into the 5 pF pad. Every
+parameter comes from block runs at the same corner, written to a file that the model reads:
 
-- g0, the step per count, from the capacitor network alone: one weight cell's plate step and an
-  OUT step move charge into COL while sources hold COL and OUT.
+- Cu/Cf and COL's capacitance from the capacitor network alone, with the OTA's output held apart.
 - Vos, the offset at count 0, from the offset bench with no mismatch.
-- T0 = β · A0, with A0 from the OTA gain bench at OUT = 0.55 V and β = Cf over COL's total
-  capacitance, both from the network.
-- τ, from the compute loop's crossover and phase margin. For a loop with its second pole at
-  ωc · tan(PM), the slowest closed-loop decay is the envelope of a complex pole pair at half that
-  pole, or the slower real pole when the pair is real.
+- The loop gain from the gain bench and the network's β, at each of the three levels.
+- Each mode's loop from its loop bench; the bench refuses a loop log with a failure line, no
+  margin or a missing level.
+- The slew, the kick per count and the slew's build-up from the settle bench's 0-to-16 edge.
+- The mux's R_on from the mux bench.
 
 The bench then runs the model in Icarus and a transistor ramp of counts 0 to 16 at the same
-corner, and compares OUT where the next stage starts to open. The model's parameters at each
-corner and its agreement are in the last table of the results.
+corner, and compares every count 45 ns after X, at the sample, and 15 ns after X, inside the
+settling, and the model's PAD with the tester bench's PAD at each strobe. At 45 ns and at the
+strobes it agrees within a fraction of a millivolt. At 15 ns, with OUT still falling through a
+0.6 V step, it is several to 20 mV off at count 16, because the ramp's next stage reconnects its
+held 0.5 pF just before X and the end of the fall undershoots by an amount that no block
+figure predicts. The model's parameters at each corner and its agreement are in the last table
+of the results.
 
 The test sequencer
 ------------------
@@ -241,8 +261,8 @@ The test sequencer
 ``rtl/sequencer.sv`` is checked in three ways. A self-checking bench runs it against the column
 model in test mode and counts every slip: the write phase (one word line at a time, DIN set up
 before and held through each pulse), the counts in order as a thermometer code of X, the strobe's
-place (RST low, X stable for 32 clocks, one strobe a count) and each strobed PAD level within
-0.5 LSB of VCM − n × 37.5 mV. A reset test in Icarus fills the registers with unknowns and
+place (RST low, X stable for 32 clocks, one strobe a count), each strobed PAD level within
+0.5 LSB of VCM − n × 37.5 mV, and the column's timing rules above. A reset test in Icarus fills the registers with unknowns and
 random patterns, asserts reset and counts unknown output bits in reset and for 1000 clocks
 after. The flow script ``flow/sequencer.sh`` takes it through the platform's stock OpenROAD
 flow at 100 MHz with the slow and fast Liberty corners and a 5 % derate, then times the routed
@@ -251,7 +271,10 @@ block at both corners with the extracted parasitics.
 Open points
 -----------
 
-The stretch settling row (25 ns) is missed at slow_hot. At the crossing of ff, 85 °C and 1.08 V
-the open mux passes about 27 nA between PAD and OUT, against the 1 nA row that holds at the four
-corners. That current flows into OUT's low closed-loop impedance and moves the sample by well
-under a microvolt, and it is recorded in the crossings record rather than fixed.
+The model row (3 mV) is missed 15 ns after X at every corner, worst at slow_hot; seven attempts
+are recorded in the design failures, section Model misses inside the settling, and the planted
+fault aimed at the model row runs with ``--release`` until the row passes. At the crossing of
+ff, 85 °C and 1.08 V the open mux passes about 27 nA between PAD and OUT, against the 1 nA row
+that holds at the four corners. That current flows into OUT's low closed-loop impedance and
+moves the sample by well under a microvolt; it is listed in ``signoff/pending`` rather than
+fixed, because a longer NMOS leaks more in this kit.

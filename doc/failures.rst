@@ -338,7 +338,10 @@ slow_hot, slow_cold and fast_cold, from ``signoff sim`` of the model bench on th
   with and without OUT's lag while the pair is switched: 47 to 51 mV at typical, 2.6 mV at
   slow_cold, so the kick alone overshoots the fast corners.
 - A linear integrator under a fall limit that builds up as 1 - exp(-t/tau) after the edge, tau
-  read from the settle edge, with the kick: 6.7, 20.7, 11.9 and 10.8 mV. This is the model now.
+  read from the settle edge, with the kick: 6.7, 20.7, 11.9 and 10.8 mV with Cc at 0.5 pF. This
+  is the model now. On the final design, Cc at 0.55 pF and the feedback array widened, it reads
+  5.2, 47.2, 15.4 and 8.2 mV in the clean-clone CI run of 267be32; slow_hot's fall ends later
+  than its settle edge predicts.
 - The same with a 0.2 ns dead time, or with the second pole scaled by M6's share of the current:
   worse at the worst corner or stalled.
 

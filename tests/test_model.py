@@ -260,6 +260,6 @@ def test_model_reads_vref_at_run_time(tmp_path):
     nominal = run_model_ramp(tmp_path, 0.6)
     low = run_model_ramp(tmp_path, 0.5)
     assert low[0] == pytest.approx(nominal[0], abs=1e-5)
-    # the step follows VREF; count 16 sits near 0.36 V for VREF = 0.5 V
+    # the step follows VREF; count 16 sits near VCM - VREF = 0.35 V for VREF = 0.5 V
     assert (low[0] - low[16]) / (nominal[0] - nominal[16]) == pytest.approx(0.5 / 0.6, rel=1e-3)
-    assert low[16] == pytest.approx(0.36, abs=0.01)
+    assert low[16] == pytest.approx(0.85 - 0.5, abs=0.01)

@@ -77,7 +77,7 @@ def transfer(run, out, stamp):
     inl_axis.legend(fontsize=7)
     model_axis.axhline(3, color="grey", linewidth=0.8)
     model_axis.axhline(-3, color="grey", linewidth=0.8)
-    model_axis.set(xlabel="active count n", ylabel="model - transistors (mV)", title="Model against the ramp, 45 and 15 ns after X")
+    model_axis.set(xlabel="active count n", ylabel="model - transistors (mV)", title="Model against the ramp")
     model_axis.legend(fontsize=6, ncol=2)
     save(figure, out / "transfer.png", stamp)
 
