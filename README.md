@@ -109,7 +109,13 @@ its 17 levels against the column bench's samples from the same run and fails bey
 
 The same benches and the whole column were run once at the crossings of the corner ranges (ff at
 85 °C and 1.08 V, ss at 0 °C with bcs passives, ff at 1.32 V and 0 °C with wcs passives) by `make
-crossings`; the record is `doc/crossings.txt`. CROSSINGS_SENTENCE
+crossings`, on commit 267be32 with every block extracted; the record is `doc/crossings.txt`.
+Every bench ran to its end there, with no functional error, the compute margin at 68.1° or
+more, the reset margin at 60.4° or more, the step at 37.40 to 37.45 mV and the history figure at
+0.007 LSB at most. Two figures fall outside rows that the four corners hold. At ff, 85 °C and
+1.08 V the settling takes 25.4 ns, past the 25 ns stretch row, and the open mux passes 26.8 nA
+between PAD and OUT, against the 1 nA row, as subthreshold current of its minimum-length gate
+devices (Open items).
 
 ## The charge amplifier
 
@@ -320,4 +326,5 @@ settling: 15 ns after X the model is 5.2 to 47.2 mV from the transistors (typica
 against 3 mV, while at 45 ns it agrees within 0.18 mV; the attempts are in Design failures,
 section Model misses inside the settling. While that row is missed, the planted fault aimed at
 it runs with `--release` only. The open mux's 26.8 nA at the crossing ff, 85 °C, 1.08 V stays
-listed with its reason.
+listed with its reason. The 25.4 ns settling at the same crossing is past the stretch row only,
+which gates nothing at the corners either.
