@@ -40,7 +40,10 @@ for each row, and the datasheet gives every corner.
 `signoff/charge_amp.toml`, `signoff/column_array.toml`, `signoff/test_mux.toml` and
 `signoff/column_top.toml` read SIGNOFF PASS. `signoff/column.toml` reads SIGNOFF OPEN, with one
 row missed and listed in `signoff/pending`: the model row, inside the settling. The commits
-after 267be32 change only documents, the open-items list and the crossings record.
+after 267be32 change documents, the open-items list, the crossings record, the sequencer bench's
+parameter file (written by `make params` from that run), one pytest expectation and a plot
+title; `.ci/run` on a clean clone of 2d77ca5 gave the same verdicts and the same figures in 22
+minutes.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
