@@ -10,6 +10,9 @@ from pathlib import Path
 import klayout.db as db
 import klayout.rdb as rdb
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from rules import LayoutError, netlist_cells  # noqa: E402
+
 # the deck takes about 4 s on the charge amplifier; a hung run fails the bench
 TIME_LIMIT = 900
 
@@ -65,17 +68,15 @@ def run(gds, work, python):
 
 def drawn_cells(netlist, gds_dir):
     """Every cell with its own GDS in gds_dir inside the hierarchy of the netlist's drawn subcircuits."""
-    if not netlist.is_file():
-        raise AntennaError(f"{netlist}: no such netlist")
-    tops = [words[1] for words in (line.split() for line in netlist.read_text(errors="replace").splitlines())
-            if len(words) > 1 and words[0].lower() == ".subckt" and (gds_dir / f"{words[1]}.gds").is_file()]
-    if not tops:
-        raise AntennaError(f"{netlist}: no subcircuit has a layout in {gds_dir}")
+    try:
+        tops = netlist_cells(str(netlist), str(gds_dir))
+    except LayoutError as error:
+        raise AntennaError(str(error)) from None
     found = []
     for top in tops:
         layout = db.Layout()
-        layout.read(str(gds_dir / f"{top}.gds"))
-        names = [layout.cell(index).name for index in layout.top_cell().called_cells()] + [top]
+        layout.read(top)
+        names = [layout.cell(index).name for index in layout.top_cell().called_cells()] + [Path(top).stem]
         found += [gds_dir / f"{name}.gds" for name in names if (gds_dir / f"{name}.gds").is_file()]
     return sorted(set(found))
 

@@ -41,9 +41,9 @@ for each row, and the datasheet gives every corner.
 `signoff/column_top.toml` read SIGNOFF PASS. `signoff/column.toml` reads SIGNOFF OPEN, with one
 row missed and listed in `signoff/pending`: the model row, inside the settling. The commits
 after 267be32 change documents, the open-items list, the crossings record, the sequencer bench's
-parameter file (written by `make params` from that run), one pytest expectation and a plot
-title; `.ci/run` on a clean clone of 2d77ca5 gave the same verdicts and the same figures in 22
-minutes.
+parameter file (written by `make params` from that run), one pytest expectation, a plot
+title and the antenna bench's netlist reading, which now shares the rule script's; `.ci/run` on
+a clean clone of 2d77ca5 gave the same verdicts and the same figures in 22 minutes.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
@@ -188,7 +188,10 @@ plate's fringe to its side neighbours' bottom plates small, with a row of dummie
 column at each side. Their top plates join only north, onto a TopMetal1 bar along the array's top edge where COL lands by one via stack,
 and their bottom plates join only on Metal4 underneath, so no strap of one plate runs over the
 other's. The weight cell holds its latch and NAND2 under its Cu and the plate PMOS beside it in
-its own VREF well, because the two wells need 1.8 um of p-well between them.
+its own VREF well, because the two wells need 1.8 um of p-well between them. The array's units
+stand 10 to 130 um above Cf's. The kit's mismatch model has no gradients, so that distance moves
+no simulated figure, but on silicon a gradient along the column would scale the step and bow
+the upward ramp; no figure here covers it.
 
 The input pair is one row of dummy dummy A B B A dummy dummy with shared tail strips, in a
 closed substrate ring, and both inputs leave from the top contacts on Metal2. The mirror is
